@@ -1,0 +1,33 @@
+SHELL := /bin/bash
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= tt
+
+.PHONY: all seq function test tcltest signoff clean
+
+all: function
+
+# sequencer: Yosys netlist, then the kit-cell subcircuit that the benches simulate
+build/seq/seq.json: rtl/seq.sv flow/synth.tcl
+	mkdir -p build/seq
+	SEQ_OUT=build/seq yosys -q -l build/seq/synth.log -c flow/synth.tcl
+
+build/seq/seq.spice: build/seq/seq.json cells/seq.tcl
+	tclsh cells/seq.tcl $< > $@
+
+seq: build/seq/seq.spice
+	@cmp -s $< cells/seq.spice || { echo "cells/seq.spice is not the netlist of rtl/seq.sv: copy $< over it"; exit 1; }
+
+# whole circuit at one corner, printing each decision and RST_N
+function: seq
+	signoff sim signoff/resaz.toml function --corner $(CORNER) -j 1 --out build/signoff/function
+
+tcltest:
+	tclsh tests/all.tcl
+
+signoff: seq
+	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+
+test: tcltest signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,68 @@
+resaz analog chain and crossings, falling threshold with hysteresis released
+.include ../cells/clkgen.spice
+.include ../cells/sampler.spice
+.include ../cells/preamp.spice
+.include ../cells/latch.spice
+.include ../cells/xdown.spice
+.include ../cells/lvlup.spice
+.include sg13g2_stdcell.spice
+.lib cornerMOShv.lib mos_tt
+.lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.param vdd=3.3 vddl=1.2
+
+* supplies ramp in 2 us, so the operating point is the unpowered one
+vdda vdda 0 pwl(0 0 2u {vdd})
+vddl vddl 0 pwl(0 0 2u {vddl})
+vref vref_src 0 pwl(0 0 {2u*1.2/vdd} 0.6)
+rref vref_src vref 1k
+ibias vdda ibias pwl(0 0 {2u*1.2/vdd} 1u)
+rbias vdda ibias 50meg
+vunit unit 0 pulse(0 1 0.5u 5n 5n 495n 1u)
+bclk clk_src 0 v=v(unit)*v(vdda)
+rclk clk_src clk 1k
+
+* rail: 1.110 V, 5 mV a clock to 1.092 V, then 0.5 mV a clock to 1.068 V
+vcore core_src 0 pwl(0 1.110 4u 1.110 7.6u 1.092 55.6u 1.068 57u 1.068)
+rcore core_src vcore 1
+
+* hysteresis control held released, as the sequencer drives it from a standard cell
+vhyst hyst_src 0 0
+rhyst hyst_src hyst_l 1k
+
+xclock vdda 0 clk hyst p1 p1e p1eb p2 hs hc strobe ck ckb clkgen
+xarray 0 vcore vref top p1 p2 hs hc sampler
+xamp vdda 0 ibias vref top out p1e p1eb preamp
+xcomp vdda 0 out p1e p1eb strobe dec decb latch
+xdecl vdda vddl 0 dec decb dec_l xdown
+xclkl vdda vddl 0 ckb ck clk_l xdown
+xhyst vdda vddl 0 hyst_l hyst lvlup
+
+* the sequencer's flops as load
+xload1 q1 clk_l dec_l vddl vddl 0 sg13g2_dfrbpq_1
+xload2 q2 clk_l dec_l vddl vddl 0 sg13g2_dfrbpq_1
+xload3 q3 clk_l dec_l vddl vddl 0 sg13g2_dfrbpq_1
+
+* wire loads as in the top level
+xw1 p1 0 cparasitic c=15f
+xw2 p2 0 cparasitic c=15f
+xw3 hs 0 cparasitic c=15f
+xw4 hc 0 cparasitic c=15f
+xw5 p1e 0 cparasitic c=10f
+xw6 p1eb 0 cparasitic c=10f
+xw7 strobe 0 cparasitic c=5f
+xw8 out 0 cparasitic c=5f
+xw9 dec 0 cparasitic c=5f
+xw10 decb 0 cparasitic c=5f
+xw11 ck 0 cparasitic c=10f
+xw12 ckb 0 cparasitic c=10f
+xw13 dec_l 0 cparasitic c=5f
+xw14 clk_l 0 cparasitic c=10f
+xw17 hyst 0 cparasitic c=10f
+
+.control
+tran 5n 57u
+linearize v(vcore) v(strobe) v(dec)
+write fall.raw v(vcore) v(strobe) v(dec)
+.endc
+.end

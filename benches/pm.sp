@@ -1,0 +1,68 @@
+preamp phase margin in the autozero loop
+.include ../cells/sampler.spice
+.include ../cells/preamp.spice
+.include ../cells/latch.spice
+.lib cornerMOShv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+
+.param vdd=3.3 vrefv=0.6 vcorev=1.08
+
+* supplies and bias
+vvdda vdda 0 {vdd}
+ibias vdda ibias 1u
+rbias vdda ibias 50meg
+vvcore vcore_source 0 {vcorev}
+rvcore vcore_source vcore 1
+
+* the loop (out, switch, top, input pair) closes inside the preamp and cannot be cut
+* here. the test signal rides on the preamp vref instead, and with unity feedback the
+* loop gain is H/(1-H) with H = top/vref. the sampler has its own quiet vref so that
+* no signal reaches top through the reference units.
+vvref_amp vref_amp_source 0 dc {vrefv} ac 1
+rvref_amp vref_amp_source vref_amp 1k
+vvref vref_source 0 {vrefv}
+rvref vref_source vref 1k
+
+* phase 1 held
+vhigh high 0 {vdd}
+rp1 high p1 1k
+rp1e high p1e 1k
+rhs high hs 1k
+rp1eb 0 p1eb 1k
+rp2 0 p2 1k
+rhc 0 hc 1k
+
+xsampler 0 vcore vref top p1 p2 hs hc sampler
+xpreamp vdda 0 ibias vref_amp top out p1e p1eb preamp
+
+* the latch as load, vaz switch closed and strobe low as in phase 1
+rstrobe 0 strobe 1k
+xlatch vdda 0 out p1e p1eb strobe dec decb latch
+
+* autozero switch resistance on a second preamp, out and top forced 1 mV apart
+ibias_probe vdda ibias_probe 1u
+rbias_probe vdda ibias_probe 50meg
+vout_probe out_probe 0 {vrefv}
+vtop_probe top_probe 0 {vrefv+1m}
+xprobe vdda 0 ibias_probe vref top_probe out_probe p1e p1eb preamp
+
+.save v(top) v(vref_amp) i(vtop_probe)
+
+.control
+op
+let az_ron_ohm = 1m/abs(i(vtop_probe))
+print az_ron_ohm
+
+ac dec 50 10 1g
+let closed = v(top)/v(vref_amp)
+let loop = closed/(1-closed)
+let loop_db = db(loop)
+let loop_deg = 180/pi*cph(loop)
+meas ac ugf_hz when loop_db=0
+meas ac loop_deg_at_ugf find loop_deg at=ugf_hz
+let pm_deg = 180+loop_deg_at_ugf
+let settle_taus = 2*pi*ugf_hz*400n
+print pm_deg settle_taus
+.endc
+
+.end

@@ -1,0 +1,31 @@
+resaz whole circuit, supply current over whole clocks with reset released
+.include ../cells/resaz.spice
+.include sg13g2_stdcell.spice
+.lib cornerMOShv.lib mos_tt
+.lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.param vdd=3.3 vddl=1.2
+.param tramp=10u
+
+vdda vdda 0 pwl(0 0 {tramp} {vdd})
+vddl vddl 0 pwl(0 0 {tramp} {vddl})
+vref vref_src 0 pwl(0 0 {tramp*1.2/vdd} 0.6)
+rref vref_src vref 1k
+ibias vdda ibias pwl(0 0 {tramp*1.2/vdd} 1u)
+rbias vdda ibias 50meg
+vunit unit 0 pulse(0 1 0.5u 5n 5n 495n 1u)
+bclk clk_src 0 v=v(unit)*v(vdda)
+rclk clk_src clk 1k
+vcore core_src 0 1.2
+rcore core_src vcore 1
+
+xdut vdda vddl 0 clk vcore vref ibias rst_n resaz
+xload rst_buf rst_n vddl 0 sg13g2_buf_1
+
+* the bias source and its 50 Mohm come from VDDA too, so their current counts
+.tran 5n 30u
+.meas tran released find v(rst_n) at=23.9u
+.meas tran ia avg i(vdda) from=24u to=30u
+.meas tran il avg i(vddl) from=24u to=30u
+.meas tran idd_ua param='-(ia+il)*1e6'
+.end

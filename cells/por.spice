@@ -1,0 +1,68 @@
+.subckt por VDDA VDDL VSS por_l
+
+* supply divider
+xrhyst VDDA tap VSS rhigh w=0.5u l=100u $ 296k, shorted after release for about 200 mV of hysteresis
+xrtop tap vx VSS rhigh w=0.5u l=715u $ 2.11M, sets the release level against xrbot, about 1 uA at 3.3 V
+xrbot vx VSS VSS rhigh w=0.5u l=750u $ 2.22M, same width as xrtop so the ratio holds over corners
+xshort tap hold VDDA VDDA sg13_hv_pmos w=0.5u l=0.5u $ about 15k on, small against xrhyst
+xwtap tap VSS cparasitic c=5f $ switch and resistor wiring
+
+* bandgap branches
+xra vx e1 VSS rhigh w=0.5u l=625u $ 1.85M, ptat weight chosen for a flat release level from -40 to 125 C
+xrb vx n2 VSS rhigh w=0.5u l=625u $ equal to xra, so the trip is where both branches carry the same current
+xrc n2 e2 VSS rhigh w=0.5u l=150u $ 443k, 54 mV of dVbe sets about 0.12 uA per branch at the trip
+xq1 VSS VSS e1 pnpMPA $ unit emitter
+xq2a VSS VSS e2 pnpMPA $ eight units against xq1 for 54 mV of dVbe
+xq2b VSS VSS e2 pnpMPA $ unit of xq2
+xq2c VSS VSS e2 pnpMPA $ unit of xq2
+xq2d VSS VSS e2 pnpMPA $ unit of xq2
+xq2e VSS VSS e2 pnpMPA $ unit of xq2
+xq2f VSS VSS e2 pnpMPA $ unit of xq2
+xq2g VSS VSS e2 pnpMPA $ unit of xq2
+xq2h VSS VSS e2 pnpMPA $ unit of xq2
+
+* bias
+xbias nbias VSS VDDA VDDA sg13_hv_pmos w=0.3u l=200u $ gate at VSS, long for about 0.15 uA at 3.3 V
+xbn nbias nbias VSS VSS sg13_hv_nmos w=1u l=2u $ diode, absorbs the channel charge of xbias on a fast ramp
+xbm pbias nbias VSS VSS sg13_hv_nmos w=1u l=2u $ 1:1
+xbp pbias pbias VDDA VDDA sg13_hv_pmos w=1u l=2u $ diode, keeps every bias gate a fixed step below VDDA
+
+* comparator
+xtail tail pbias VDDA VDDA sg13_hv_pmos w=3u l=2u $ three times the bias current for speed on a 10 us ramp
+xpa cmp e1 tail VDDA sg13_hv_pmos w=2u l=2u $ large area for low offset
+xpb mirror n2 tail VDDA sg13_hv_pmos w=2u l=2u $ matches xpa
+xnm mirror mirror VSS VSS sg13_hv_nmos w=0.5u l=2u $ small gate area keeps cmp fast
+xno cmp mirror VSS VSS sg13_hv_nmos w=0.5u l=2u $ matches xnm
+
+* gain stage
+xload gain pbias VDDA VDDA sg13_hv_pmos w=1u l=2u $ one bias current
+xcs gain cmp VSS VSS sg13_hv_nmos w=0.3u l=4.8u $ a quarter of xno, so a balanced or idle comparator leaves gain high (reset)
+xcup VDDA gain cparasitic c=10f $ metal overlap, holds gain at VDDA while the bias current is still tiny on a fast ramp
+
+* schmitt trigger
+xtp1 trig_p gain VDDA VDDA sg13_hv_pmos w=0.5u l=0.5u $ minimum, gain swings rail to rail
+xtp2 trig gain trig_p VDDA sg13_hv_pmos w=0.5u l=0.5u $ as xtp1
+xtp3 trig_p trig VSS VDDA sg13_hv_pmos w=0.5u l=0.5u $ feedback, equal to the stack
+xtn1 trig gain trig_n VSS sg13_hv_nmos w=0.5u l=0.5u $ as xtp1
+xtn2 trig_n gain VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ as xtp1
+xtn3 trig_n trig VDDA VSS sg13_hv_nmos w=0.5u l=0.5u $ feedback, equal to the stack
+xhp hold trig VDDA VDDA sg13_hv_pmos w=0.5u l=0.5u $ minimum
+xhn hold trig VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum
+
+* vddl sense
+xref sense pbias VDDA VDDA sg13_hv_pmos w=1u l=2u $ one bias current against xsense
+xsense sense VDDL VSS VSS sg13_hv_nmos w=1u l=10u $ long, VDDL must pass about 0.7 V (fast) to 0.95 V (slow) before it wins
+xcsense VDDA sense cparasitic c=10f $ metal overlap, holds sense at VDDA while the bias current is still tiny
+
+* release gate
+xgp1 rel_p hold VDDA VDDA sg13_hv_pmos w=1u l=0.5u $ series pair, double width
+xgp2 rel sense rel_p VDDA sg13_hv_pmos w=1u l=0.5u $ as xgp1
+xgn1 rel hold VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum
+xgn2 rel sense VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum
+
+* output
+xpull por_l rel VSS VSS sg13_hv_nmos w=1u l=0.5u $ gate at VDDA, far stronger than xkeep
+xkeep por_l VSS VDDL VDDL sg13_lv_pmos w=0.15u l=20u $ weak pull-up, about 0.3 uA from VDDL while released
+xcpl VDDL por_l cparasitic c=30f $ metal overlap, por_l follows a rising VDDL while xkeep is still below threshold
+
+.ends por

@@ -1,0 +1,34 @@
+# shared by the benches' post scripts: the run's raw file and its decisions
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tcl raw.tcl]
+source [file join $root tcl measure.tcl]
+
+namespace eval bench {}
+
+proc bench::setting {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$name is not set: run the bench through signoff"
+    }
+    return $::env($name)
+}
+
+proc bench::vectors {name} {
+    return [raw::read [file join [bench::setting SIGNOFF_DIR] $name.raw]]
+}
+
+# decisions at each strobe: dec read 300 ns after the strobe, before the sequencer samples it
+proc bench::decisions {vectors strobe dec rail} {
+    set vdd [bench::setting SIGNOFF_VDD]
+    set times [raw::vector $vectors time]
+    return [measure::decisions $times [raw::vector $vectors $strobe] [raw::vector $vectors $dec] \
+        [raw::vector $vectors $rail] [expr {$vdd / 2.0}] [expr {$vdd / 2.0}] 300e-9]
+}
+
+# a post script prints its figures and exits 1 on any error, so no figure is left standing
+proc bench::run {body} {
+    if {[catch {uplevel #0 $body} message]} {
+        puts stderr "measurement failed: $message"
+        exit 1
+    }
+}

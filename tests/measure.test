@@ -1,0 +1,155 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. tcl raw.tcl]
+source [file join $here .. tcl measure.tcl]
+set cases [file join $here cases]
+
+proc near {a b {tolerance 1e-12}} {
+    expr {abs($a - $b) <= $tolerance}
+}
+
+# a binary copy of an ascii case, cut to keep bytes if asked
+proc binary_copy {source keep} {
+    set vectors [raw::read $source]
+    set names [dict keys $vectors]
+    set points [llength [dict get $vectors [lindex $names 0]]]
+    set path [makeFile {} [file tail $source].bin]
+    set file [open $path wb]
+    puts $file "Title: binary copy\nPlotname: Transient Analysis\nFlags: real"
+    puts $file "No. Variables: [llength $names]\nNo. Points: $points\nVariables:"
+    foreach name $names index [lsearch -all $names *] {
+        puts $file "\t$index\t$name\tvoltage"
+    }
+    puts $file "Binary:"
+    set data ""
+    for {set point 0} {$point < $points} {incr point} {
+        foreach name $names {
+            append data [binary format q [lindex [dict get $vectors $name] $point]]
+        }
+    }
+    if {$keep ne ""} {
+        set data [string range $data 0 [expr {$keep - 1}]]
+    }
+    puts -nonewline $file $data
+    close $file
+    return $path
+}
+
+test raw-ascii {ascii raw file is read point by point} -body {
+    set vectors [raw::read [file join $cases step.txt]]
+    list [dict keys $vectors] [dict get $vectors v(a)]
+} -result {{time v(a)} {0.0 0.0 1.0 1.0}}
+
+test raw-binary {binary raw file gives the same vectors} -body {
+    set vectors [raw::read [binary_copy [file join $cases ramp.txt] ""]]
+    dict get $vectors v(vcore)
+} -result {1.2 1.1 1.0}
+
+test raw-truncated-ascii {a truncated ascii raw file fails} -body {
+    raw::read [file join $cases truncated.txt]
+} -returnCodes error -match glob -result {*truncated*}
+
+test raw-truncated-binary {a truncated binary raw file fails} -body {
+    raw::read [binary_copy [file join $cases ramp.txt] 40]
+} -returnCodes error -match glob -result {*truncated*}
+
+test raw-missing {a missing raw file fails} -body {
+    raw::read [file join $cases nothing.txt]
+} -returnCodes error -match glob -result {*missing*}
+
+test raw-garbled {a value that is no number fails} -body {
+    set path [makeFile [string map {1.000000000000000e+00 1.0x} [tcltest::viewFile [file join $cases step.txt]]] garbled.txt]
+    raw::read $path
+} -returnCodes error -match glob -result {*not a number*}
+
+test raw-no-vector {asking for an absent vector fails} -body {
+    raw::vector [raw::read [file join $cases step.txt]] v(b)
+} -returnCodes error -match glob -result {*no vector v(b)*}
+
+test crossing-step {a step crosses half way at its known time} -body {
+    set vectors [raw::read [file join $cases step.txt]]
+    set found [measure::crossings [dict get $vectors time] [dict get $vectors v(a)] 0.5 rise]
+    list [llength $found] [near [lindex $found 0] 1.0005e-6 1e-15]
+} -result {1 1}
+
+test crossing-edge {a rising step has no falling crossing} -body {
+    set vectors [raw::read [file join $cases step.txt]]
+    measure::crossings [dict get $vectors time] [dict get $vectors v(a)] 0.5 fall
+} -result {}
+
+test crossing-ramp {a falling ramp crosses 1.080 V at 120 us} -body {
+    set vectors [raw::read [file join $cases ramp.txt]]
+    set found [measure::crossings [dict get $vectors time] [dict get $vectors v(vcore)] 1.080 both]
+    near [lindex $found 0] 120e-6 1e-12
+} -result 1
+
+test value-at {value of the ramp at 150 us} -body {
+    set vectors [raw::read [file join $cases ramp.txt]]
+    near [measure::value_at [dict get $vectors time] [dict get $vectors v(vcore)] 150e-6] 1.05 1e-12
+} -result 1
+
+test value-outside {a time outside the run fails} -body {
+    set vectors [raw::read [file join $cases ramp.txt]]
+    measure::value_at [dict get $vectors time] [dict get $vectors v(vcore)] 300e-6
+} -returnCodes error -match glob -result {*outside the run*}
+
+# strobes every 1 us on a rail falling 0.5 mV a clock, then rising; the comparator trips at 1.08025 V
+proc clocked_rail {start steps per_clock} {
+    set times {}
+    set strobe {}
+    set dec {}
+    set rail {}
+    set level $start
+    for {set clock 0} {$clock < $steps} {incr clock} {
+        set base [expr {$clock * 1e-6}]
+        foreach offset {0 0.1e-6 0.11e-6 0.5e-6 0.9e-6} high {0 0 1 1 1} {
+            lappend times [expr {$base + $offset}]
+            lappend strobe [expr {$high ? 3.3 : 0.0}]
+            lappend rail $level
+        }
+        set decided [expr {$level > 1.08025 ? 3.3 : 0.0}]
+        lappend dec {*}[lrepeat 5 $decided]
+        set level [expr {$level + $per_clock}]
+    }
+    return [list $times $strobe $dec $rail]
+}
+
+test threshold-fall {falling threshold is the rail at the first low decision} -body {
+    lassign [clocked_rail 1.0850 30 -0.0005] times strobe dec rail
+    set decisions [measure::decisions $times $strobe $dec $rail 1.65 1.65 0.3e-6]
+    near [measure::threshold $decisions 0 0.00051] 1.0800 1e-9
+} -result 1
+
+test threshold-sign {the rising threshold is not the falling one} -body {
+    lassign [clocked_rail 1.0750 30 0.0005] times strobe dec rail
+    set decisions [measure::decisions $times $strobe $dec $rail 1.65 1.65 0.3e-6]
+    near [measure::threshold $decisions 1 0.00051] 1.0805 1e-9
+} -result 1
+
+test threshold-none {no change of decision fails} -body {
+    lassign [clocked_rail 1.0750 30 0.0005] times strobe dec rail
+    set decisions [measure::decisions $times $strobe $dec $rail 1.65 1.65 0.3e-6]
+    measure::threshold $decisions 0 0.00051
+} -returnCodes error -match glob -result {*no decision changed*}
+
+test threshold-fast-ramp {a change after a 5 mV step fails} -body {
+    lassign [clocked_rail 1.0920 10 -0.005] times strobe dec rail
+    set decisions [measure::decisions $times $strobe $dec $rail 1.65 1.65 0.3e-6]
+    measure::threshold $decisions 0 0.00051
+} -returnCodes error -match glob -result {*more than the*}
+
+test worst-order {worst of two corners, both orders} -body {
+    list [measure::worst {tt 1.081 slow 1.087} 1.072 1.088] [measure::worst {slow 1.087 tt 1.081} 1.072 1.088]
+} -result {{slow 1.087} {slow 1.087}}
+
+test worst-low {worst of two corners against a minimum only} -body {
+    list [measure::worst {fast 70 tt 65} 60 ""] [measure::worst {tt 65 fast 70} 60 ""]
+} -result {{tt 65} {tt 65}}
+
+test worst-missing {a corner without a value fails} -body {
+    measure::worst {tt 1.08 slow {}} 1.072 1.088
+} -returnCodes error -match glob -result {*no value*}
+
+cleanupTests
