@@ -2,9 +2,19 @@ SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all seq function test tcltest signoff clean
+GUARD := $(abspath build/sim/osdi_guard.so)
+
+.PHONY: all seq guard function test tcltest signoff clean
 
 all: function
+
+# stock ngspice 45 can't recover from a failed Newton step on PSP103, so every simulation
+# runs with this preloaded
+$(GUARD): sim/osdi_guard.c
+	mkdir -p $(dir $@)
+	gcc -O2 -Wall -shared -fPIC -o $@ $< -ldl -lm
+
+guard: $(GUARD)
 
 # sequencer: Yosys netlist, then the kit-cell subcircuit that the benches simulate
 build/seq/seq.json: rtl/seq.sv flow/synth.tcl
@@ -18,14 +28,14 @@ seq: build/seq/seq.spice
 	@cmp -s $< cells/seq.spice || { echo "cells/seq.spice is not the netlist of rtl/seq.sv: copy $< over it"; exit 1; }
 
 # whole circuit at one corner, printing each decision and RST_N
-function: seq
-	signoff sim signoff/resaz.toml function --corner $(CORNER) -j 1 --out build/signoff/function
+function: seq guard
+	LD_PRELOAD=$(GUARD) signoff sim signoff/resaz.toml function --corner $(CORNER) -j 1 --out build/signoff/function
 
 tcltest:
 	tclsh tests/all.tcl
 
-signoff: seq
-	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+signoff: seq guard
+	@set -e; for config in $(CONFIGS); do LD_PRELOAD=$(GUARD) signoff run $$config; done
 
 test: tcltest signoff
 

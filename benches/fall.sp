@@ -38,10 +38,8 @@ xdecl vdda vddl 0 dec decb dec_l xdown
 xclkl vdda vddl 0 ckb ck clk_l xdown
 xhyst vdda vddl 0 hyst_l hyst lvlup
 
-* the sequencer's flops as load
-xload1 q1 clk_l dec_l vddl vddl 0 sg13g2_dfrbpq_1
-xload2 q2 clk_l dec_l vddl vddl 0 sg13g2_dfrbpq_1
-xload3 q3 clk_l dec_l vddl vddl 0 sg13g2_dfrbpq_1
+* one of the sequencer's flops as load, the rest of its pins as wire
+xload q clk_l dec_l vddl vddl 0 sg13g2_dfrbpq_1
 
 * wire loads as in the top level
 xw1 p1 0 cparasitic c=15f
@@ -56,8 +54,8 @@ xw9 dec 0 cparasitic c=5f
 xw10 decb 0 cparasitic c=5f
 xw11 ck 0 cparasitic c=10f
 xw12 ckb 0 cparasitic c=10f
-xw13 dec_l 0 cparasitic c=5f
-xw14 clk_l 0 cparasitic c=10f
+xw13 dec_l 0 cparasitic c=10f
+xw14 clk_l 0 cparasitic c=25f
 xw17 hyst 0 cparasitic c=10f
 
 .control
