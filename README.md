@@ -28,6 +28,66 @@ current from the rail.
 
 RESULTS_TABLE
 
+## Operation
+
+The clock is 1 MHz. While CLK is high (phase 1) the reference units sit at VREF and the
+rail and hysteresis units at VSS, and the OTA is closed in unity gain, so the top plate
+stores VREF plus the OTA's offset and the latch stores the OTA output on vaz. The early
+phase p1e opens the autozero switches at least 10 ns before the bottom-plate switches
+open. While CLK is low (phase 2) the reference units go to VSS and the rail units to VCORE,
+so the top plate moves by (C_R VCORE - C_F VREF)/C_T and the OTA amplifies the move. The
+strobe fires when CLK rises, at least 30 ns before p2 opens. A rail above the threshold
+gives dec = 1, and the SR latch holds it through the next strobe.
+
+The sequencer samples dec_l on the falling edge of CLK. Two consecutive low decisions
+assert RST_N, eight consecutive high decisions release it, and hyst_l is the complement of
+RST_N. With hysteresis on, the hysteresis unit stays at VSS in phase 2, so 69 rail units
+set a rising threshold of 126/69 of VREF. The power-on reset puts the sequencer in its
+asserted state asynchronously and its release is synchronised to the clock.
+
+| cell | ports | contents |
+|---|---|---|
+| clkgen | VDDA VSS clk hyst p1 p1e p1eb p2 hs hc strobe ck ckb | non-overlapping two-phase generator, early phase, strobe, hysteresis flop on p1 rise |
+| sampler | VSS vcore vref top p1 p2 hs hc | 196 cap_cmim units of 20 fF (69 rail, 1 hysteresis, 126 reference) in common centroid, dummy ring, hv NMOS bottom-plate switches |
+| preamp | VDDA VSS ibias vref top out p1e p1eb | bias mirror, 5T OTA with a PMOS pair and 12 uA tail, autozero switch and dummy |
+| latch | VDDA VSS in p1e p1eb strobe dec decb | vaz hold on 218 fF with dummy, static pre-stage, StrongARM, SR latch |
+| por | VDDA VDDL VSS por_l | bandgap-referenced VDDA detector with hysteresis, VDDL sense, hv NMOS pull-down against a weak pull-up to VDDL |
+| xdown | VDDA VDDL VSS a ab y | hv NMOS pull-downs into cross-coupled lv PMOS, no static current |
+| lvlup | VDDA VDDL VSS a y | lv inverter, hv NMOS pull-downs into cross-coupled hv PMOS |
+| seq | VDDL VSS clk dec por rst_n hyst | rtl/seq.sv synthesised by Yosys to sg13g2_stdcell (23 cells) |
+
+Junction areas and perimeters of the MOS devices are left at zero in the cells, in which
+case the kit's model computes them from the width and the finger count. Long nets carry an
+estimated wire load (the kit's cparasitic) in the schematic.
+
+## Benches
+
+Every bench is a plain ngspice deck in benches/, and the figures that a deck can't print
+itself come from its Tcl post script. Supplies come from {vdd} and {vddl}, VCORE is driven
+through 1 ohm, VREF is 0.600 V through 1 kohm, IBIAS is 1 uA fed from VDDA with 50 Mohm in
+parallel, CLK swings from 0 to VDDA with 5 ns edges through 1 kohm, and RST_N loads an
+sg13g2_buf_1 input. In the whole-circuit benches the supplies ramp up in 10 us, and VREF
+and IBIAS rise with VDDA and are held from VDDA = 1.2 V on, as a bandgap holds them.
+
+Thresholds are read at the strobe of the first decision of the new sign, and a threshold
+counts only if the strobe before it gave the other decision within 0.5 mV of rail. The rail
+ramps at 0.5 mV a clock through windows that start at least four clocks outside the
+allowed range, and at 5 mV a clock between them.
+
+| bench | circuit | figures |
+|---|---|---|
+| function | whole circuit, rail 1.2 V down to 1.04 V and back | ok, and a table of every decision and RST_N |
+| fall | analog chain and crossings, hysteresis released, window 1.090 to 1.070 V | vfall_v |
+| hyst | whole circuit, windows 1.090 to 1.070 V and 1.080 to 1.110 V | vfall_v, vrise_v, hyst_mv, rst_fall_v, rst_rise_v |
+| step | whole circuit, rail from 1.2 to 1.0 V in 1 us | delay_us |
+| powerup | whole circuit, VDDA, VDDL and VCORE ramp together in 10 us and 100 us | release_rail_v |
+| powerlate | whole circuit, VDDL and a 1.088 V rail first, VDDA 20 us later | late_rst_max_v |
+| supply | whole circuit, six whole clocks with reset released | idd_ua |
+| noise | command: .noise of the preamp plus the computed kT/C of the array (an estimate) | trip_noise_uv, ktc_uv |
+| pm | preamp in the autozero loop on the array, latch as load | pm_deg, ugf_hz, settle_taus, az_ron_ohm |
+| por, porsense | power-on reset alone, VDDA ramp in 10 us, 100 us and 1 ms; VDDL ramp | release_vdda_v, por_hyst_mv, sense_ok |
+| clkgen, latch, frontend, settle, xdown, lvlup | one block each | the block's own budget |
+
 ## Use
 
 Two commands set everything up on a fresh machine with the tools below:
