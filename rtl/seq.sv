@@ -19,32 +19,24 @@ module seq (
 
   wire arst = ~release_sync[1];
 
-  // run of equal decisions against the present state
+  // run of decisions that disagree with the present state
   logic [2:0] run;
   logic       released;
+
+  wire       agrees = released ? dec : ~dec;
+  wire [2:0] last   = released ? 3'(LowsToAssert - 1) : 3'(HighsToRelease - 1);
 
   always_ff @(posedge clk or posedge arst) begin
     if (arst) begin
       released <= 1'b0;
       run      <= '0;
-    end else if (released) begin
-      if (dec) begin
-        run <= '0;
-      end else if (run == 3'(LowsToAssert - 1)) begin
-        released <= 1'b0;
-        run      <= '0;
-      end else begin
-        run <= run + 3'd1;
-      end
+    end else if (agrees) begin
+      run <= '0;
+    end else if (run == last) begin
+      released <= ~released;
+      run      <= '0;
     end else begin
-      if (!dec) begin
-        run <= '0;
-      end else if (run == 3'(HighsToRelease - 1)) begin
-        released <= 1'b1;
-        run      <= '0;
-      end else begin
-        run <= run + 3'd1;
-      end
+      run <= run + 3'd1;
     end
   end
 

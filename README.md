@@ -54,7 +54,7 @@ asserted state asynchronously and its release is synchronised to the clock.
 | por | VDDA VDDL VSS por_l | bandgap-referenced VDDA detector with hysteresis, VDDL sense, hv NMOS pull-down against a weak pull-up to VDDL |
 | xdown | VDDA VDDL VSS a ab y | hv NMOS pull-downs into cross-coupled lv PMOS, no static current |
 | lvlup | VDDA VDDL VSS a y | lv inverter, hv NMOS pull-downs into cross-coupled hv PMOS |
-| seq | VDDL VSS clk dec por rst_n hyst | rtl/seq.sv synthesised by Yosys to sg13g2_stdcell (23 cells) |
+| seq | VDDL VSS clk dec por rst_n hyst | rtl/seq.sv synthesised by Yosys to sg13g2_stdcell (21 cells) |
 
 Junction areas and perimeters of the MOS devices are left at zero in the cells, in which
 case the kit's model computes them from the width and the finger count. Long nets carry an
