@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before design work started, and a second reading of the plan and the
-specification added two cases (C1 and C2). Each finding is listed with the case that failed,
+The findings of the design review of the plan (R1 to R9) and two cases from a second
+reading of the plan and the specification (C1 and C2) are listed with the case that failed,
 its severity, the fix and the test or run that covers it. "Not yet built" names the bench or
 check that will cover it once the part exists.
 

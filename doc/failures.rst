@@ -124,3 +124,11 @@ which restarts a rejected time point from the last accepted solution, limits eac
 change to 1 V an iteration and clamps node voltages to -1.5 to 4.8 V. Converged points are
 not changed. Against a run at reltol = 1e-5 the decisions were identical and the preamp
 output at the strobe agreed within 0.14 mV.
+
+Power-on reset runs stopping at the release edge
+------------------------------------------------
+
+About 2 % of the power-on reset runs stopped with "timestep too small" at the release or
+reassertion edge while por_l loaded a sg13g2_dfrbp_1 whose D and CLK were held low, which
+leaves internal stack nodes of the flop floating. The por and porsense benches load por_l
+with a sg13g2_buf_1 input instead.

@@ -26,7 +26,44 @@ current from the rail.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one run of `signoff run signoff/resaz.toml` (the `make test`
+of .ci/run on a clean clone, 8 cores, 2185 s), simulated on the schematic: every block as
+transistors with estimated wire loads, none extracted from a layout. The worst of the three
+corners is given, and the corner where it falls. The mismatch row has 8 fixed-seed samples at
+each corner.
+
+| row | limit | worst | at | tt | slow | fast |
+|---|---|---|---|---|---|---|
+| function (reset asserted falling, released rising) | 1 | 1 | all | 1 | 1 | 1 |
+| fall_threshold (V) | 1.072 to 1.088 | 1.0790 | fast | 1.0795 | 1.0795 | 1.0790 |
+| fall_threshold_mismatch (V) | 1.072 to 1.088 | 1.0785 | fast sample 1 | 1.0790 to 1.0800 | 1.0790 to 1.0800 | 1.0785 to 1.0800 |
+| hysteresis (mV) | 10 to 20 | 16.50 | tt | 16.50 | 16.00 | 16.00 |
+| rising threshold, at the decision (V) | | | | 1.0958 | 1.0958 | 1.0953 |
+| trip_noise at 125 C (uV rms, estimate) | at most 300 | 241.7 | fast | 227.1 | 214.9 | 241.7 |
+| reset_delay (us) | at most 5 | 2.804 | slow | 2.804 | 2.804 | 2.804 |
+| powerup_hold, rail at first release (V) | at least 1.0957 | 1.188 | 100 us ramp | 1.188 / 1.200 | 1.188 / 1.200 | 1.188 / 1.200 |
+| preamp_pm (deg) | at least 60 | 88.1 | tt | 88.1 | 88.5 | 88.3 |
+| supply_current (uA) | at most 60 | 22.3 | tt | 22.3 | | |
+| por_startup, VDDA at release (V) | at most 2.97 | 2.767 | fast, 10 us ramp | 2.514 to 2.699 | 2.498 to 2.654 | 2.540 to 2.767 |
+| model_agreement (mV) | at most 2 | not built | | | | |
+| logic_bench, logic_reset, flow rows | | not built | | | | |
+
+Powerup figures are for the 10 us and 100 us ramps. With reset read at RST_N instead of at
+the decision, the thresholds lag by one clock of ramp falling (rst_fall_v, 0.75 mV lower) and
+by the count of eight rising (rst_rise_v, 1.0990 to 1.0995 V). The project's own rows
+(block budgets, the supply pair of VDDA 3.63 V with VDDL 1.08 V at ss and -40 C, the late
+analog supply) are all met in the same run and are listed in signoff/resaz.toml. What is
+not built yet is listed in signoff/pending.
+
+A whole-circuit clock takes about 10 s of CPU on one thread at typical (the step bench,
+32 clocks in 343 s), and the analog chain about 3 s. The bench time limits follow from it:
+hyst (131 clocks) and powerup with a 100 us ramp take about 20 minutes each, so CI takes
+about 36 minutes on 8 cores, more than the 30 minutes aimed at.
+
+Stock ngspice 45 stops every whole-chain transient with "timestep too small". Every
+simulation therefore runs with sim/osdi_guard.c preloaded, which mends how ngspice retries a
+failed Newton step on the PSP103 models without changing a converged point (see
+doc/failures.rst).
 
 ## Operation
 
@@ -115,6 +152,7 @@ fails if a tool or the kit is missing.
 | benches/ | ngspice decks and their Tcl post scripts |
 | tcl/ | measurements: raw-file reader, crossings, decisions at the strobe, worst of corners |
 | flow/ | the sequencer's Yosys script |
+| sim/ | the Newton guard preloaded into ngspice |
 | signoff/ | resaz.toml, the locked limits copy, pending |
 | tests/ | tcltest files and the cases they read |
 | doc/ | design review, design failures |
