@@ -33,11 +33,7 @@ bench::run {
     }
 
     # a release below the rising threshold is a failure even if the pattern holds
-    set half {}
-    foreach value $rst supply $vddl {
-        lappend half [expr {$supply > 0.9 ? $value - 0.5 * $supply : -1.0}]
-    }
-    foreach time [measure::crossings $times $half 0 rise] {
+    foreach time [measure::crossings $times [bench::reset_level $vectors 0.9] 0 rise] {
         set level [measure::value_at $times $rail $time]
         if {$level < 1.0957} {
             puts [format "missed: reset released at a rail of %.4f V" $level]

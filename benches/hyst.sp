@@ -5,17 +5,7 @@ resaz whole circuit, falling and rising thresholds with the sequencer driving hy
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .param vdd=3.3 vddl=1.2
-.param tramp=10u
-
-vdda vdda 0 pwl(0 0 {tramp} {vdd})
-vddl vddl 0 pwl(0 0 {tramp} {vddl})
-vref vref_src 0 pwl(0 0 {tramp*1.2/vdd} 0.6)
-rref vref_src vref 1k
-ibias vdda ibias pwl(0 0 {tramp*1.2/vdd} 1u)
-rbias vdda ibias 50meg
-vunit unit 0 pulse(0 1 0.5u 5n 5n 495n 1u)
-bclk clk_src 0 v=v(unit)*v(vdda)
-rclk clk_src clk 1k
+.include supplies.spice
 
 * rail: released at 1.110 V, windows of 0.5 mV a clock from 1.090 to 1.070 V and from
 * 1.080 to 1.110 V, joined at 5 mV a clock

@@ -14,12 +14,9 @@ bench::run {
     # where RST_N moves, for the datasheet's lag figures
     set times [raw::vector $vectors time]
     set rail [raw::vector $vectors v(vcore)]
-    set half {}
-    foreach value [raw::vector $vectors v(rst_n)] supply [raw::vector $vectors v(vddl)] {
-        lappend half [expr {$value - 0.5 * $supply}]
-    }
-    set falls [measure::crossings $times $half 0 fall]
-    set rises [measure::crossings $times $half 0 rise]
+    set level [bench::reset_level $vectors 0]
+    set falls [measure::crossings $times $level 0 fall]
+    set rises [measure::crossings $times $level 0 rise]
     foreach edge $falls {
         if {$edge > 28e-6} {
             puts [format "rst_fall_v = %.6f" [measure::value_at $times $rail $edge]]

@@ -5,17 +5,7 @@ resaz whole circuit, rail stepping from 1.2 to 1.0 V in 1 us
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .param vdd=3.3 vddl=1.2
-.param tramp=10u
-
-vdda vdda 0 pwl(0 0 {tramp} {vdd})
-vddl vddl 0 pwl(0 0 {tramp} {vddl})
-vref vref_src 0 pwl(0 0 {tramp*1.2/vdd} 0.6)
-rref vref_src vref 1k
-ibias vdda ibias pwl(0 0 {tramp*1.2/vdd} 1u)
-rbias vdda ibias 50meg
-vunit unit 0 pulse(0 1 0.5u 5n 5n 495n 1u)
-bclk clk_src 0 v=v(unit)*v(vdda)
-rclk clk_src clk 1k
+.include supplies.spice
 
 * the step starts at 24.2 us, in phase 2 of a clock, after reset has been released
 vcore core_src 0 pwl(0 1.2 24.2u 1.2 25.2u 1.0)

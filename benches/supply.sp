@@ -5,17 +5,8 @@ resaz whole circuit, supply current over whole clocks with reset released
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .param vdd=3.3 vddl=1.2
-.param tramp=10u
+.include supplies.spice
 
-vdda vdda 0 pwl(0 0 {tramp} {vdd})
-vddl vddl 0 pwl(0 0 {tramp} {vddl})
-vref vref_src 0 pwl(0 0 {tramp*1.2/vdd} 0.6)
-rref vref_src vref 1k
-ibias vdda ibias pwl(0 0 {tramp*1.2/vdd} 1u)
-rbias vdda ibias 50meg
-vunit unit 0 pulse(0 1 0.5u 5n 5n 495n 1u)
-bclk clk_src 0 v=v(unit)*v(vdda)
-rclk clk_src clk 1k
 vcore core_src 0 1.2
 rcore core_src vcore 1
 

@@ -32,3 +32,12 @@ proc bench::run {body} {
         exit 1
     }
 }
+
+# RST_N less half of VDDL, so a release is a rising zero crossing; -1 while VDDL is below floor
+proc bench::reset_level {vectors floor} {
+    set level {}
+    foreach value [raw::vector $vectors v(rst_n)] supply [raw::vector $vectors v(vddl)] {
+        lappend level [expr {$supply > $floor ? $value - 0.5 * $supply : -1.0}]
+    }
+    return $level
+}
