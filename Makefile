@@ -30,6 +30,7 @@ seq: build/seq/seq.spice
 # whole circuit at one corner, printing each decision and RST_N
 function: seq guard
 	LD_PRELOAD=$(GUARD) signoff sim signoff/resaz.toml function --corner $(CORNER) -j 1 --out build/signoff/function
+	@cat build/signoff/function/spec/function/$(CORNER)/post.log
 
 tcltest:
 	tclsh tests/all.tcl
