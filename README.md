@@ -27,7 +27,7 @@ current from the rail.
 ## Results
 
 Every figure below comes from one run of `signoff run signoff/resaz.toml` (the `make test`
-of .ci/run on a clean clone, 8 cores, 2185 s), simulated on the schematic: every block as
+of .ci/run on a clean clone, 8 cores, 2112 s), simulated on the schematic: every block as
 transistors with estimated wire loads, none extracted from a layout. The worst of the three
 corners is given, and the corner where it falls. The mismatch row has 8 fixed-seed samples at
 each corner.
@@ -58,7 +58,7 @@ not built yet is listed in signoff/pending.
 A whole-circuit clock takes about 10 s of CPU on one thread at typical (the step bench,
 32 clocks in 343 s), and the analog chain about 3 s. The bench time limits follow from it:
 hyst (131 clocks) and powerup with a 100 us ramp take about 20 minutes each, so CI takes
-about 36 minutes on 8 cores, more than the 30 minutes aimed at.
+about 35 minutes (2112 s) on 8 cores, more than the 30 minutes aimed at.
 
 Stock ngspice 45 stops every whole-chain transient with "timestep too small". Every
 simulation therefore runs with sim/osdi_guard.c preloaded, which mends how ngspice retries a
