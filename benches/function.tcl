@@ -10,8 +10,7 @@ set checks {
 bench::run {
     set vectors [bench::vectors function]
     set times [raw::vector $vectors time]
-    set rst [raw::vector $vectors v(rst_n)]
-    set vddl [raw::vector $vectors v(vddl)]
+    set reset [bench::reset_level $vectors 0]
     set rail [raw::vector $vectors v(vcore)]
     set ok 1
 
@@ -20,12 +19,12 @@ bench::run {
     foreach decision [bench::decisions $vectors v(xdut.strobe) v(xdut.dec) v(vcore)] {
         lassign $decision time level value
         set read [expr {$time + 300e-9}]
-        set high [expr {[measure::value_at $times $rst $read] > 0.5 * [measure::value_at $times $vddl $read]}]
+        set high [expr {[measure::value_at $times $reset $read] > 0}]
         puts [format "%6d %10.3f %9.4f %4d %6d" [incr clock] [expr {$time * 1e6}] $level $value $high]
     }
 
     foreach {time wanted what} $checks {
-        set high [expr {[measure::value_at $times $rst $time] > 0.5 * [measure::value_at $times $vddl $time]}]
+        set high [expr {[measure::value_at $times $reset $time] > 0}]
         if {$high != $wanted} {
             puts "missed: reset not $what"
             set ok 0
