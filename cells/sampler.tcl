@@ -68,12 +68,6 @@ lappend lines "xsw_rail_vcore bottom_rail p2 vcore VSS sg13_hv_nmos w=1u l=0.45u
 lappend lines "xsw_hyst_vss bottom_hyst hs VSS VSS sg13_hv_nmos w=0.3u l=0.45u \$ minimum width, one unit"
 lappend lines "xsw_hyst_vcore bottom_hyst hc vcore VSS sg13_hv_nmos w=0.3u l=0.45u \$ minimum width, one unit"
 lappend lines ""
-lappend lines "* wire loads"
-lappend lines "xwire_top top VSS cparasitic c=40f \$ 1.7 mm of TopMetal1 straps and feed at about 25 af/um"
-lappend lines "xwire_ref bottom_ref VSS cparasitic c=45f \$ Metal5 plate and Metal4 link, 0.33 ff per unit, plus 100 um trunk"
-lappend lines "xwire_rail bottom_rail VSS cparasitic c=25f \$ Metal5 plate and Metal4 link, 0.33 ff per unit, plus 100 um trunk"
-lappend lines "xwire_hyst bottom_hyst VSS cparasitic c=4f \$ one plate plus 100 um Metal4 trunk"
-lappend lines ""
 lappend lines "* array"
 for {set row 0} {$row < $frame} {incr row} {
     for {set column 0} {$column < $frame} {incr column} {

@@ -1,0 +1,127 @@
+#!/usr/bin/env tclsh
+
+proc fail {message} {
+    puts stderr "ratio: $message"
+    exit 1
+}
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
+    if {![info exists env($name)]} {
+        fail "$name is not set, run this bench through signoff"
+    }
+}
+set vdd $env(SIGNOFF_VDD)
+set vref 0.6
+set ideal [expr {126.0 / 70.0 * $vref}]
+
+# coupling from top to each bottom-plate group outside the units, summed from the netlist's
+# plain capacitors. the units are cap_cmim instances and are not counted.
+proc coupling {netlist} {
+    set handle [open $netlist]
+    set text [read $handle]
+    close $handle
+    set text [string map {"\n+" " "} $text]
+
+    set seen {}
+    set total {bottom_rail 0.0 bottom_hyst 0.0 bottom_ref 0.0}
+    foreach line [split $text \n] {
+        set fields [regexp -all -inline {\S+} [string tolower $line]]
+        if {[llength $fields] < 3 || [string index [lindex $fields 0] 0] in {* .}} {
+            continue
+        }
+        foreach node [lrange $fields 1 2] {
+            dict set seen $node 1
+        }
+        if {[string index [lindex $fields 0] 0] ne "c"} {
+            continue
+        }
+        lassign $fields name a b value
+        set pair [lsort [list $a $b]]
+        foreach group [dict keys $total] {
+            if {$pair eq [lsort [list top $group]]} {
+                dict set total $group [expr {[dict get $total $group] + [spice_value $value]}]
+            }
+        }
+    }
+    foreach node [concat top [dict keys $total]] {
+        if {![dict exists $seen $node]} {
+            fail "net $node is not in $netlist"
+        }
+    }
+    return $total
+}
+
+proc spice_value {text} {
+    set scale {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
+    if {![regexp {^([-+0-9.eE]+)(meg|[tgkmunpfa])?[a-z]*$} $text -> number suffix]} {
+        fail "capacitor value $text not understood"
+    }
+    if {$suffix eq ""} {
+        return [expr {double($number)}]
+    }
+    return [expr {$number * [dict get $scale $suffix]}]
+}
+
+# top held near its autozero level through 1 Tohm; at 10 kHz that is 250000 times the
+# array's own impedance, and it loads both phases alike
+set deck [string map [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) @VDD@ $vdd @VREF@ $vref] {sampler charge ratio
+.include "@HEADER@"
+.include "@NETLIST@"
+
+vvref vref 0 dc @VREF@ ac 1
+vvcore vcore 0 dc 1.08 ac 0
+vp1 p1 0 @VDD@
+vp2 p2 0 0
+vhs hs 0 @VDD@
+vhc hc 0 0
+vhold hold 0 @VREF@
+rhold hold top 1e12
+xsampler 0 vcore vref top p1 p2 hs hc sampler
+
+.control
+ac lin 1 10k 10k
+let reference_gain = mag(v(top))
+print reference_gain
+alter vvref acmag=0
+alter vvcore acmag=1
+alter vp1 dc=0
+alter vp2 dc=@VDD@
+alter vhs dc=0
+alter vhc dc=@VDD@
+ac lin 1 10k 10k
+let rail_gain = mag(v(top))
+print rail_gain
+.endc
+.end
+}]
+
+cd $env(SIGNOFF_DIR)
+set handle [open ratio.sp w]
+puts $handle $deck
+close $handle
+if {[catch {exec ngspice -b ratio.sp >& ratio.log} message]} {
+    fail "ngspice failed: $message"
+}
+
+set handle [open ratio.log]
+set log [read $handle]
+close $handle
+foreach name {reference_gain rail_gain} {
+    if {![regexp "\\m$name = (\\S+)" $log -> value] || ![string is double -strict $value]} {
+        fail "no $name in ratio.log"
+    }
+    set $name $value
+}
+if {$rail_gain <= 0 || $reference_gain <= 0} {
+    fail "gains $reference_gain and $rail_gain are not positive"
+}
+
+set threshold [expr {$vref * $reference_gain / $rail_gain}]
+puts [format "rail_gain = %.6f" $rail_gain]
+puts [format "reference_gain = %.6f" $reference_gain]
+puts [format "threshold_v = %.6f" $threshold]
+puts [format "ratio_err_mv = %.4f" [expr {1e3 * ($threshold - $ideal)}]]
+
+dict for {group value} [coupling $env(SIGNOFF_NETLIST)] {
+    puts [format "top_%s_ff = %.4f" [string range $group 7 end] [expr {$value * 1e15}]]
+}
