@@ -1,10 +1,13 @@
 SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
+JOBS ?= 3
 
 GUARD := $(abspath build/sim/osdi_guard.so)
+PYTHON_EXE ?= python3
+SAMPLER_GDS := build/gds/sampler.gds
 
-.PHONY: all seq guard function test tcltest signoff clean
+.PHONY: all seq guard layout plots rules function test tcltest signoff crossings clean
 
 all: function
 
@@ -27,18 +30,50 @@ build/seq/seq.spice: build/seq/seq.json cells/seq.tcl
 seq: build/seq/seq.spice
 	@cmp -s $< cells/seq.spice || { echo "cells/seq.spice is not the netlist of rtl/seq.sv: copy $< over it"; exit 1; }
 
+# sampler array: the layout reads its unit map from the generated netlist
+cells/sampler.spice: cells/sampler.tcl
+	tclsh $<
+
+$(SAMPLER_GDS): layout/sampler.py cells/sampler.spice
+	$(PYTHON_EXE) layout/sampler.py cells/sampler.spice $@
+
+layout: $(SAMPLER_GDS)
+
+doc/sampler_layout.png: layout/png.py $(SAMPLER_GDS)
+	$(PYTHON_EXE) layout/png.py $(SAMPLER_GDS) $@
+
+plots: doc/sampler_layout.png
+
+# LU.b and the wide-metal spacing rules, measured by the project's own script
+rules: $(SAMPLER_GDS)
+	$(PYTHON_EXE) layout/rules.py $(SAMPLER_GDS)
+
 # whole circuit at one corner, printing each decision and RST_N
-function: seq guard
+function: seq guard layout
 	LD_PRELOAD=$(GUARD) signoff sim signoff/resaz.toml function --corner $(CORNER) -j 1 --out build/signoff/function
 	@cat build/signoff/function/spec/function/$(CORNER)/post.log
 
-tcltest:
+# each block's shortest bench at the corners where the specification's ranges cross;
+# slow and cold at 2.97 V is the locked slow corner, which CI runs
+CROSSINGS := cold_high,hot_low,slow_bcs,fast_wcs
+CROSSING_BENCHES := clkgen settle ratio frontend pm noise latch por porsense xdown lvlup fall
+
+crossings: seq guard layout
+	mkdir -p runs
+	{ echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ', with uncommitted changes')"; \
+	  echo "command signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0"; \
+	  echo; \
+	  LD_PRELOAD=$(GUARD) signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
+	    --samples 0 -j $(JOBS) --out build/crossings 2>&1; echo "exit status $$?"; } > runs/crossings.txt
+	@cat runs/crossings.txt
+
+tcltest: guard
 	tclsh tests/all.tcl
 
-signoff: seq guard
+signoff: seq guard layout
 	@set -e; for config in $(CONFIGS); do LD_PRELOAD=$(GUARD) signoff run $$config; done
 
-test: tcltest signoff
+test: tcltest rules signoff
 
 clean:
 	rm -rf build
