@@ -67,7 +67,7 @@ crossings: seq guard layout
 	    --samples 0 -j $(JOBS) --out build/crossings 2>&1; echo "exit status $$?"; } > runs/crossings.txt
 	@cat runs/crossings.txt
 
-tcltest: guard
+tcltest: guard layout
 	tclsh tests/all.tcl
 
 signoff: seq guard layout
