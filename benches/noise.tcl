@@ -1,4 +1,5 @@
 #!/usr/bin/env tclsh
+source [file join [file dirname [file normalize [info script]]] .. tcl bench.tcl]
 
 proc fail {message} {
     puts stderr "noise: $message"
@@ -110,27 +111,13 @@ wrdata phase2.txt onoise_spectrum inoise_spectrum
 
 cd $folder
 file delete -force phase1.txt phase2.txt
-set handle [open noise.sp w]
-puts $handle $deck
-close $handle
-
-if {[catch {exec ngspice -b noise.sp >& noise.log} message]} {
-    fail "ngspice failed: $message"
-}
-set handle [open noise.log]
-set log [read $handle]
-close $handle
-if {[regexp -line {^.*(Error|error:|Timestep too small).*$} $log line]} {
-    fail "ngspice reported: $line"
-}
-
-proc finite {value} {
-    return [expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}]
+if {[catch {bench::spice noise $deck} log]} {
+    fail $log
 }
 
 proc logged {log name} {
-    if {![regexp -line "^$name\\s*=\\s*(\\S+)" $log -> value] || ![finite $value] || $value <= 0} {
-        fail "no value for $name in noise.log"
+    if {[catch {bench::logged $log $name} value]} {
+        fail $value
     }
     return $value
 }
@@ -148,7 +135,7 @@ proc spectrum {file columns} {
         set row {}
         foreach column $columns {
             set value [lindex $line $column]
-            if {![finite $value] || $value < 0} {
+            if {![bench::finite $value] || $value < 0} {
                 fail "bad value '$value' in $file"
             }
             lappend row $value

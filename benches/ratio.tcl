@@ -1,4 +1,5 @@
 #!/usr/bin/env tclsh
+source [file join [file dirname [file normalize [info script]]] .. tcl bench.tcl]
 
 proc fail {message} {
     puts stderr "ratio: $message"
@@ -95,25 +96,12 @@ print rail_gain
 .end
 }]
 
-cd $env(SIGNOFF_DIR)
-set handle [open ratio.sp w]
-puts $handle $deck
-close $handle
-if {[catch {exec ngspice -b ratio.sp >& ratio.log} message]} {
-    fail "ngspice failed: $message"
-}
-
-set handle [open ratio.log]
-set log [read $handle]
-close $handle
-foreach name {reference_gain rail_gain} {
-    if {![regexp "\\m$name = (\\S+)" $log -> value] || ![string is double -strict $value]} {
-        fail "no $name in ratio.log"
-    }
-    set $name $value
-}
-if {$rail_gain <= 0 || $reference_gain <= 0} {
-    fail "gains $reference_gain and $rail_gain are not positive"
+if {[catch {
+    set log [bench::spice ratio $deck]
+    set reference_gain [bench::logged $log reference_gain]
+    set rail_gain [bench::logged $log rail_gain]
+} message]} {
+    fail $message
 }
 
 set threshold [expr {$vref * $reference_gain / $rail_gain}]

@@ -41,3 +41,33 @@ proc bench::reset_level {vectors floor} {
     }
     return $level
 }
+
+# command benches: write a deck into the run's folder, run it and return its log
+proc bench::spice {name deck} {
+    set path [file join [bench::setting SIGNOFF_DIR] $name]
+    set handle [open $path.sp w]
+    puts $handle $deck
+    close $handle
+    if {[catch {exec ngspice -b $path.sp >& $path.log} message]} {
+        error "ngspice failed on $name.sp: $message"
+    }
+    set handle [open $path.log]
+    set log [read $handle]
+    close $handle
+    if {[regexp -line {^.*(Error|error:|Timestep too small).*$} $log line]} {
+        error "ngspice reported: $line"
+    }
+    return $log
+}
+
+proc bench::finite {value} {
+    return [expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}]
+}
+
+# a positive value printed as "name = value" by the deck
+proc bench::logged {log name} {
+    if {![regexp -line "^$name\\s*=\\s*(\\S+)" $log -> value] || ![bench::finite $value] || $value <= 0} {
+        error "no positive value for $name in the ngspice log"
+    }
+    return $value
+}
