@@ -1,8 +1,9 @@
 Design review
 =============
 
-The findings of the design review of the plan (R1 to R9) and two cases from a second
-reading of the plan and the specification (C1 and C2) are listed with the case that failed,
+The findings of the design review of the plan (R1 to R9), two cases from a second
+reading of the plan and the specification (C1 and C2), and the findings of the review of
+the layout, model and logic sections (L1 to L5) are listed with the case that failed,
 its severity, the fix and the test or run that covers it. "Not yet built" names the bench or
 check that will cover it once the part exists.
 
@@ -96,3 +97,43 @@ check that will cover it once the part exists.
        0.5 mV of rail, or the measurement fails. Every slow window starts at least four
        clocks outside the allowed range.
      - tcltest case threshold-fast-ramp; fall and hyst benches
+   * - L1
+     - The model would take its charge ratios from AC runs of the array alone (rail to top
+       about 2.83) but the residual offset from a clocked run, where the input pair's
+       Miller capacitance makes rail to top about 9.2, which leaves a 2.1 mV gap.
+     - misses model_agreement
+     - The residual offset is measured and kept in rail volts at the trip point and is
+       referred with the ratio it was measured with.
+     - not yet built: model bench, every corner (row model_agreement, pending)
+   * - L2
+     - Each column holds 5 rail and 9 reference units, so the trunks are 15 to 14, not 70
+       to 126, and top-to-trunk coupling moves the threshold by about 5.6 mV per fF.
+     - breaks the sampler's ratio row
+     - Trunks run on Metal4 under the Metal5 bottom plates and drop to Metal3 under a VSS
+       Metal5 strip and a VSS Metal4 strip at every row gap. The ratio bench prints the
+       coupling from top to each group.
+     - ratio bench on the extracted array, every corner (row ratio_error in
+       signoff/sampler.toml)
+   * - L3
+     - A circuit fault that moves the model and the transistors alike keeps agree_mv near
+       zero, and the model's gain had no effect with nothing added after it.
+     - a wrong figure passes
+     - A row of the project's own will hold vfall_model_v to 1.072 to 1.088 V, and the
+       model adds the latch's offset after the preamp gain.
+     - not yet built: model bench and the planted model fault (pending)
+   * - L4
+     - Whole-circuit clocks at 8 to 10 s, 30 fall runs and a fault aimed at the
+       hysteresis row put CI at 51 to 61 minutes on 8 cores.
+     - CI aim at risk
+     - Faults are aimed at short benches: the circuit fault at the frontend bench (4 us),
+       the layout fault at LVS. The reversed-hysteresis case is to be a logic fault caught
+       by the logic bench.
+     - CI wall time in the README; faults in signoff/resaz.toml and signoff/sampler.toml
+   * - L5
+     - A false-trip rail 1 mV above a threshold read on the 0.5 mV ramp can lie only
+       0.5 mV above the true one, so the false-reset count comes out about 100 times too
+       high.
+     - a wrong figure
+     - The false-trip rail is to be set from the model's threshold computed from its
+       parameters, or found by bisection to 10 uV with noise off.
+     - not yet built: make falsetrip record (model, pending)

@@ -121,9 +121,14 @@ failed Newton iteration it shortens the step but keeps the failed iterate, and t
 PSP103 model, which has no voltage limiting, is evaluated there, so the iterate runs away
 to NaN and every retry starts from NaN. Every simulation now preloads sim/osdi_guard.c,
 which restarts a rejected time point from the last accepted solution, limits each node's
-change to 1 V an iteration and clamps node voltages to -1.5 to 4.8 V. Converged points are
-not changed. Against a run at reltol = 1e-5 the decisions were identical and the preamp
-output at the strobe agreed within 0.14 mV.
+change to 1 V an iteration and clamps node voltages to -1.5 to 4.8 V. Against a run at reltol = 1e-5 the decisions were identical and the preamp output at the
+strobe agreed within 0.14 mV.
+
+The failure is reproduced by running the fall bench at tt without the guard
+(``signoff sim signoff/resaz.toml fall --corner tt``, no LD_PRELOAD). The nominal run stops
+with ``doAnalyses: TRAN: Timestep too small; time = 4.58453e-06, timestep = 6.25e-21:
+trouble with node "vref"``, and each of the 8 mismatch samples stops with the same message
+(sample 1 at 1.61752 us).
 
 Power-on reset runs stopping at the release edge
 ------------------------------------------------
@@ -132,3 +137,50 @@ About 2 % of the power-on reset runs stopped with "timestep too small" at the re
 reassertion edge while por_l loaded a sg13g2_dfrbp_1 whose D and CLK were held low, which
 leaves internal stack nodes of the flop floating. The por and porsense benches load por_l
 with a sg13g2_buf_1 input instead.
+
+Guard changes not seen on accepted points
+-----------------------------------------
+
+The Newton guard restarts, limits and clamps iterates, and nothing showed whether one of
+them was the last iterate of an accepted point. ngspice returns from a converged Newton
+loop without swapping its solution vectors, so the accepted point is the last iterate as
+the guard left it. The guard now records what it changed in each iteration and judges the
+record once the point is accepted (a later time point, the first transient load after the
+operating point, the small-signal load, or the end of the run). A changed accepted point
+stops the run with the node and the time on stderr, and ngspice exits 1. On the fall bench
+at tt (nominal and 8 samples) and at slow, schematic array, the guard clamped 237 to 529
+iterates and limited 18,000 to 34,000 a run, none of them on an accepted point. On clkgen,
+latch and pm, which converge without the guard, every figure agrees with stock ngspice
+within half of what halving or doubling reltol changes it, and pm is identical
+(tests/guard.test). The figures are not identical on clkgen and latch, because the guard's
+restarts send Newton along another path to the same point.
+
+Trunks coupling to the top plate through the shield slots
+---------------------------------------------------------
+
+The first drawn array had only VSS Metal5 strips over the row gaps, and the extraction gave
+about 0.87 fF from top to each of bottom_rail and bottom_ref, through the 0.25 um slots
+beside each strip. At about 5.6 mV per fF per trunk that would use the whole layout budget.
+A VSS Metal4 strip now lies under each Metal5 strip, and the trunks drop to Metal3 beneath
+it at every row gap. An extraction of a copy with the trunk vias removed, which gives every
+plate its own node, showed less than 1 aF from top to the trunks and buses. What remains
+from top to each group is 0.54 fF a unit, the unit's own plate and strap fringe, which
+scales with the unit count and does not move the threshold.
+
+Latch current over its budget at the high supply
+------------------------------------------------
+
+At ss, -40 C with VDDA at 3.63 V (make crossings) the latch draws 2.62 uA against its
+2.5 uA row, 1.68 uA at the locked slow corner. The static pre-stage's tail is a 20 um long
+PMOS with its gate on VSS, so its current follows VDDA. The case is kept as the row
+latch_current_high_supply and is listed in signoff/pending. It is not mended yet.
+
+Autozero settling short with slow passives at the hot corner
+------------------------------------------------------------
+
+At ff, 125 C, VDDA 3.63 V with wcs capacitors (make crossings, extracted array) the
+autozero loop settles 8.62 time constants in 400 ns against the budget of 9, with a unity
+gain frequency of 3.43 MHz. At 125 C the input pair, near weak inversion, has about a
+quarter less gm for its current than at 27 C, and the wcs array adds capacitance to the top
+plate. A larger tail current would mend it at the cost of supply current. It is listed in
+signoff/pending and is not mended yet.
