@@ -27,7 +27,7 @@ xp6 evalb p1ed VDDA VDDA sg13_hv_pmos w=1u l=0.4u $ drives the tail and reset ga
 * a strongarm placed directly on in and vaz kicks both with about the same charge, but the two
 * nodes differ in capacitance and source impedance, so the kicks differ by several mV. this
 * static stage with equal output capacitors turns the kickback into a common-mode step.
-xp7 ptail VSS VDDA VDDA sg13_hv_pmos w=0.3u l=20u $ about 1.3 uA, nearly flat over corners
+xp7 ptail VSS VDDA VDDA sg13_hv_pmos w=0.3u l=30u $ about 1 uA; 30 um keeps it under 2 uA at VDDA 3.63 V, ss and -40 C
 xp8 pa in ptail ptail sg13_hv_pmos w=2u l=1u $ 2 um2 for matching, narrow for low gate-drain coupling
 xp9 pb vaz ptail ptail sg13_hv_pmos w=2u l=1u $ matches the in side
 xn8 pa pa VSS VSS sg13_hv_nmos w=0.5u l=8u $ long diode load, gain of 2 to 3

@@ -170,17 +170,22 @@ scales with the unit count and does not move the threshold.
 Latch current over its budget at the high supply
 ------------------------------------------------
 
-At ss, -40 C with VDDA at 3.63 V (make crossings) the latch draws 2.62 uA against its
-2.5 uA row, 1.68 uA at the locked slow corner. The static pre-stage's tail is a 20 um long
-PMOS with its gate on VSS, so its current follows VDDA. The case is kept as the row
-latch_current_high_supply and is listed in signoff/pending. It is not mended yet.
+At ss, -40 C with VDDA at 3.63 V (make crossings) the latch drew 2.62 uA against its
+2.5 uA row, 1.68 uA at the locked slow corner. The static pre-stage's tail is a long PMOS
+with its gate on VSS, so its current follows VDDA. The tail is now 30 um long instead of
+20 um, and the latch draws 1.90 uA there and 1.41 uA at tt, with every latch row met at the
+three corners and the four crossings (schematic). The case is kept as the row
+latch_current_high_supply.
 
 Autozero settling short with slow passives at the hot corner
 ------------------------------------------------------------
 
 At ff, 125 C, VDDA 3.63 V with wcs capacitors (make crossings, extracted array) the
-autozero loop settles 8.62 time constants in 400 ns against the budget of 9, with a unity
+autozero loop settled 8.62 time constants in 400 ns against the budget of 9, with a unity
 gain frequency of 3.43 MHz. At 125 C the input pair, near weak inversion, has about a
 quarter less gm for its current than at 27 C, and the wcs array adds capacitance to the top
-plate. A larger tail current would mend it at the cost of supply current. It is listed in
-signoff/pending and is not mended yet.
+plate. The tail is now 13 uA (thirteen fingers instead of twelve), which gives 9.18 time
+constants there, with phase margin, gain, injection and trip noise still met at the three
+corners and the four crossings, and the falling threshold at 1.0790 to 1.0795 V at the
+three corners. No row can hold this crossing, because a row's at can't set the passives,
+so it stays a case of make crossings.
