@@ -62,8 +62,9 @@ about 35 minutes (2112 s) on 8 cores, more than the 30 minutes aimed at.
 
 Stock ngspice 45 stops every whole-chain transient with "timestep too small". Every
 simulation therefore runs with sim/osdi_guard.c preloaded, which mends how ngspice retries a
-failed Newton step on the PSP103 models without changing a converged point (see
-doc/failures.rst).
+failed Newton step on the PSP103 models. A run in which the guard changed an accepted point
+stops with the node and the time and fails (see doc/failures.rst and "Simulating Resaz"
+below).
 
 ## Operation
 
@@ -86,7 +87,7 @@ asserted state asynchronously and its release is synchronised to the clock.
 |---|---|---|
 | clkgen | VDDA VSS clk hyst p1 p1e p1eb p2 hs hc strobe ck ckb | non-overlapping two-phase generator, early phase, strobe, hysteresis flop on p1 rise |
 | sampler | VSS vcore vref top p1 p2 hs hc | 196 cap_cmim units of 20 fF (69 rail, 1 hysteresis, 126 reference) in common centroid, dummy ring, hv NMOS bottom-plate switches |
-| preamp | VDDA VSS ibias vref top out p1e p1eb | bias mirror, 5T OTA with a PMOS pair and 12 uA tail, autozero switch and dummy |
+| preamp | VDDA VSS ibias vref top out p1e p1eb | bias mirror, 5T OTA with a PMOS pair and 13 uA tail, autozero switch and dummy |
 | latch | VDDA VSS in p1e p1eb strobe dec decb | vaz hold on 218 fF with dummy, static pre-stage, StrongARM, SR latch |
 | por | VDDA VDDL VSS por_l | bandgap-referenced VDDA detector with hysteresis, VDDL sense, hv NMOS pull-down against a weak pull-up to VDDL |
 | xdown | VDDA VDDL VSS a ab y | hv NMOS pull-downs into cross-coupled lv PMOS, no static current |
@@ -94,8 +95,31 @@ asserted state asynchronously and its release is synchronised to the clock.
 | seq | VDDL VSS clk dec por rst_n hyst | rtl/seq.sv synthesised by Yosys to sg13g2_stdcell (21 cells) |
 
 Junction areas and perimeters of the MOS devices are left at zero in the cells, in which
-case the kit's model computes them from the width and the finger count. Long nets carry an
-estimated wire load (the kit's cparasitic) in the schematic.
+case the kit's model computes them from the width and the finger count. The sampler is
+simulated from its extracted layout (capacitance only) in every bench that holds it. The
+other long nets carry an estimated wire load (the kit's cparasitic) in the schematic.
+
+## Sampler layout
+
+layout/sampler.py draws the sampler with the kit's PCells into build/gds/sampler.gds,
+reading the unit map from cells/sampler.spice, so that schematic and layout share one
+placement. The units are 3.6 um cap_cmim on a 5.6 um pitch, 16 by 16 with the outer ring as
+dummies on VSS. The top plate is strapped on TopMetal1 along every row and column and leaves
+on TopMetal2 on one side. Each group's bottom plates drop to Metal4 trunks under the plates,
+which pass each row gap on Metal3 beneath a VSS Metal5 strip and a VSS Metal4 strip, so no
+trunk sees the top plate. The six switches sit in one row below the array inside a ptap
+ring. The block is 96.75 by 105.75 um (10,231 um2).
+
+![sampler layout](doc/sampler_layout.png)
+
+signoff/sampler.toml checks it with the kit's KLayout DRC, matches it against the schematic
+by LVS, extracts it and runs the ratio bench on the extracted array at each corner. The
+bench drives each group's bottom plates through their own switches in an AC run and prints
+the threshold that the extracted charge ratio sets, its error against 126/70 of VREF, and
+the capacitance from top to each group outside the units. That capacitance is 0.54 fF a
+unit, the unit's own plate and strap fringe, in the proportion of the unit counts.
+`make rules` measures LU.b and the wide-metal spacing rules of Metal1 to Metal5 and
+TopMetal2 on the GDS with layout/rules.py, and `make plots` draws the PNG above.
 
 ## Benches
 
@@ -124,6 +148,19 @@ allowed range, and at 5 mV a clock between them.
 | pm | preamp in the autozero loop on the array, latch as load | pm_deg, ugf_hz, settle_taus, az_ron_ohm |
 | por, porsense | power-on reset alone, VDDA ramp in 10 us, 100 us and 1 ms; VDDL ramp | release_vdda_v, por_hyst_mv, sense_ok |
 | clkgen, latch, frontend, settle, xdown, lvlup | one block each | the block's own budget |
+| ratio | command: AC runs of the extracted sampler alone (signoff/sampler.toml) | ratio_err_mv, threshold_v, top_rail_ff, top_hyst_ff, top_ref_ff |
+
+`make crossings` runs each block's shortest bench once at the corners where the
+specification's ranges cross, from benches/crossings.toml, which includes the project's
+configuration and adds the corners (ss at -40 C with VDDA 3.63 V and VDDL 1.08 V; ff at
+125 C with VDDA 2.97 V and VDDL 1.08 V; ss MOS with bcs passives; ff MOS with wcs passives),
+and writes runs/crossings.txt. Slow and cold at VDDA 2.97 V is the locked slow corner. CI
+does not run it.
+
+Two planted faults, each a patch in tests/faults/ that `signoff run` applies to a copy, show
+that a slip is caught: the autozero dummy's gate on p1e instead of p1eb (row
+frontend_injection) and a rail unit's bottom plate joined to the reference trunk in
+layout/sampler.py (LVS of signoff/sampler.toml).
 
 ## Use
 
@@ -132,7 +169,7 @@ Two commands set everything up on a fresh machine with the tools below:
 | command | what it does |
 |---|---|
 | `make` | synthesises the sequencer, checks its committed netlist, and runs the whole circuit at the typical corner, printing every decision and RST_N |
-| `make test` | runs the tcltest suite and `signoff run` on each configuration in signoff/ |
+| `make test` | runs the tcltest suite, the layout rule measurement and `signoff run` on each configuration in signoff/ |
 
 `signoff` is the project's sign-off command and a tool that the project needs; it is installed
 on the machine, not in this repository. Its last line is the verdict, and only SIGNOFF PASS
@@ -140,8 +177,30 @@ is signed off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending, which CI prints.
 
 Tools: ngspice 45 with the kit's OSDI models, Yosys with read_slang, Tcl 8.6 with tcllib, GNU
-make, and the IHP SG13G2 kit under PDK_ROOT. CI installs make, tcl and tcllib from Debian and
-fails if a tool or the kit is missing.
+make, KLayout's Python module (under $PYTHON_EXE), Magic and Netgen, and the IHP SG13G2 kit
+under PDK_ROOT. CI installs make, gcc, tcl and tcllib from Debian and fails if a tool or the
+kit is missing.
+
+## Simulating Resaz
+
+Stock ngspice 45 can't run the analog chain or the whole circuit on the kit's PSP103 models.
+A transient stops a few clocks in with "timestep too small; trouble with node vref" (or
+another node at a clock edge), whatever the tolerances, integration method or shunt. A
+testbench of your own that holds these cells must therefore preload the Newton guard:
+
+    make guard
+    LD_PRELOAD=$PWD/build/sim/osdi_guard.so ngspice -b your_bench.sp
+
+Load the kit's models as its .spiceinit does (the OSDI files psp103.osdi, psp103_nqs.osdi,
+mosvar.osdi and r3_cmc.osdi), set `num_threads=1`, and add `rshunt=1e12` to the options, as
+the benches do, because the latches and the vaz capacitor have nodes with no DC path. The
+guard changes only iterates that are not accepted. If it had to change an accepted point,
+it prints the node and the time and ngspice exits 1, and such a result must not be used.
+OSDI_GUARD_VERBOSE=1 prints its counters at exit. Include cells/resaz.spice for the
+schematic of every block, or the extracted sampler from `signoff extract
+signoff/sampler.toml` in place of cells/sampler.spice. The bench sources must provide what
+the benches above provide: a 1 MHz clock with edges of a few ns, and a reference and bias of
+the impedances given, since the reference carries a switched capacitive load every clock.
 
 ## Repository
 
@@ -149,10 +208,12 @@ fails if a tool or the kit is missing.
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block, the top level resaz.spice, and two generated netlists (sampler.spice from sampler.tcl, seq.spice from seq.tcl) |
 | rtl/ | the sequencer, SystemVerilog |
-| benches/ | ngspice decks and their Tcl post scripts |
+| benches/ | ngspice decks, their Tcl post scripts and command benches, and crossings.toml |
 | tcl/ | measurements: raw-file reader, crossings, decisions at the strobe, worst of corners |
 | flow/ | the sequencer's Yosys script |
 | sim/ | the Newton guard preloaded into ngspice |
-| signoff/ | resaz.toml, the locked limits copy, pending |
-| tests/ | tcltest files and the cases they read |
-| doc/ | design review, design failures |
+| layout/ | the KLayout script that draws the sampler, its PNG script and the rule measurement |
+| signoff/ | resaz.toml, the locked limits copy, sampler.toml, pending |
+| tests/ | tcltest files, the cases they read (cases/) and the planted faults (faults/) |
+| runs/ | recorded results of make targets that CI does not run (crossings.txt) |
+| doc/ | design review, design failures, the layout plot |
