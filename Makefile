@@ -60,7 +60,7 @@ CROSSING_BENCHES := clkgen settle ratio frontend pm noise latch por porsense xdo
 
 crossings: seq guard layout
 	mkdir -p runs
-	{ echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ', with uncommitted changes')"; \
+	{ echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!runs' || echo ', with uncommitted changes')"; \
 	  echo "command signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0"; \
 	  echo; \
 	  LD_PRELOAD=$(GUARD) signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
