@@ -26,39 +26,52 @@ current from the rail.
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/resaz.toml` (the `make test`
-of .ci/run on a clean clone, 8 cores, 2112 s), simulated on the schematic: every block as
-transistors with estimated wire loads, none extracted from a layout. The worst of the three
-corners is given, and the corner where it falls. The mismatch row has 8 fixed-seed samples at
-each corner.
+Every figure in this table comes from one run of `.ci/run` (`make test`: `signoff run
+signoff/resaz.toml` and `signoff run signoff/sampler.toml`) on a clean clone of commit
+ed4a75f with an empty HOME, 8 cores, 2645 s. The sampler is simulated from its extracted
+layout (capacitance only) in every bench that holds it, and every other block from its
+schematic, with transistors and estimated wire loads. The worst of the three corners is
+given, and the corner where it falls. The mismatch row has 8 fixed-seed samples at each
+corner.
 
 | row | limit | worst | at | tt | slow | fast |
 |---|---|---|---|---|---|---|
 | function (reset asserted falling, released rising) | 1 | 1 | all | 1 | 1 | 1 |
-| fall_threshold (V) | 1.072 to 1.088 | 1.0790 | fast | 1.0795 | 1.0795 | 1.0790 |
-| fall_threshold_mismatch (V) | 1.072 to 1.088 | 1.0785 | fast sample 1 | 1.0790 to 1.0800 | 1.0790 to 1.0800 | 1.0785 to 1.0800 |
-| hysteresis (mV) | 10 to 20 | 16.50 | tt | 16.50 | 16.00 | 16.00 |
-| rising threshold, at the decision (V) | | | | 1.0958 | 1.0958 | 1.0953 |
-| trip_noise at 125 C (uV rms, estimate) | at most 300 | 241.7 | fast | 227.1 | 214.9 | 241.7 |
+| fall_threshold (V), extracted array | 1.072 to 1.088 | 1.0790 | fast | 1.0795 | 1.0795 | 1.0790 |
+| fall_threshold_mismatch (V), extracted array | 1.072 to 1.088 | 1.0775 | fast sample 4 | 1.0785 to 1.0800 | 1.0785 to 1.0800 | 1.0775 to 1.0795 |
+| hysteresis (mV) | 10 to 20 | 16.00 | slow | 16.50 | 16.00 | 16.50 |
+| rising threshold, at the decision (V) | | | | 1.0958 | 1.0958 | 1.0958 |
+| trip_noise at 125 C (uV rms, estimate), extracted array | at most 300 | 239.1 | fast | 224.8 | 212.9 | 239.1 |
 | reset_delay (us) | at most 5 | 2.804 | slow | 2.804 | 2.804 | 2.804 |
-| powerup_hold, rail at first release (V) | at least 1.0957 | 1.188 | 100 us ramp | 1.188 / 1.200 | 1.188 / 1.200 | 1.188 / 1.200 |
-| preamp_pm (deg) | at least 60 | 88.1 | tt | 88.1 | 88.5 | 88.3 |
-| supply_current (uA) | at most 60 | 22.3 | tt | 22.3 | | |
-| por_startup, VDDA at release (V) | at most 2.97 | 2.767 | fast, 10 us ramp | 2.514 to 2.699 | 2.498 to 2.654 | 2.540 to 2.767 |
+| powerup_hold, rail at first release (V), 10 us / 100 us ramp | at least 1.0957 | 1.188 | 100 us ramp | 1.200 / 1.188 | 1.200 / 1.188 | 1.200 / 1.188 |
+| preamp_pm (deg), extracted array | at least 60 | 88.3 | tt | 88.3 | 88.8 | 88.8 |
+| supply_current (uA) | at most 60 | 22.9 | tt | 22.9 | | |
+| por_startup, VDDA at release (V) | at most 2.97 | 2.767 | fast, 10 us ramp | 2.515 to 2.699 | 2.498 to 2.655 | 2.540 to 2.767 |
+| ratio_error of the extracted sampler (mV at the rail) | -1.0 to 1.0 | 0.0023 | fast | 0.0020 | 0.0018 | 0.0023 |
 | model_agreement (mV) | at most 2 | not built | | | | |
 | logic_bench, logic_reset, flow rows | | not built | | | | |
 
-Powerup figures are for the 10 us and 100 us ramps. With reset read at RST_N instead of at
-the decision, the thresholds lag by one clock of ramp falling (rst_fall_v, 0.75 mV lower) and
-by the count of eight rising (rst_rise_v, 1.0990 to 1.0995 V). The project's own rows
-(block budgets, the supply pair of VDDA 3.63 V with VDDL 1.08 V at ss and -40 C, the late
-analog supply) are all met in the same run and are listed in signoff/resaz.toml. What is
-not built yet is listed in signoff/pending.
+With reset read at RST_N instead of at the decision, the thresholds lag by one clock of ramp
+falling (rst_fall_v, 1.0785 to 1.0790 V) and by the count of eight rising (rst_rise_v,
+1.0995 V). The project's own rows (block budgets, the supply pair of VDDA 3.63 V with VDDL
+1.08 V at ss and -40 C, the latch current at VDDA 3.63 V, the late analog supply) are all
+met in the same run and are listed in signoff/resaz.toml. Both planted faults were caught,
+and the sampler passed DRC, LVS and extraction (SIGNOFF PASS for signoff/sampler.toml).
+signoff/resaz.toml ends in SIGNOFF OPEN, with only the rows of the model, the logic bench
+and the flow open, which are not built yet and are listed in signoff/pending.
+
+The block benches were also run once at the four crossing corners (`make crossings`,
+commit ed4a75f, extracted array), and every row of those benches was met there
+(runs/crossings.txt).
 
 A whole-circuit clock takes about 10 s of CPU on one thread at typical (the step bench,
-32 clocks in 343 s), and the analog chain about 3 s. The bench time limits follow from it:
-hyst (131 clocks) and powerup with a 100 us ramp take about 20 minutes each, so CI takes
-about 35 minutes (2112 s) on 8 cores, more than the 30 minutes aimed at.
+32 clocks in 343 s, in the CI run of commit 6df6f37), and the analog chain about 3 s. The
+hyst bench (131 clocks) and the power-up bench with a 100 us ramp set the critical path of
+CI, at about 20 minutes each when they run alone. In the run above, which shared the 8
+cores with `make crossings` on 2 cores for its first 19 minutes, they took about 25
+minutes, and CI took 2645 s (44 minutes), 14 minutes over the 30 minutes aimed at. The
+layout checks and both faults add less than a minute. The tcltest suite, with the guard's
+comparison against stock ngspice, takes about a minute.
 
 Stock ngspice 45 stops every whole-chain transient with "timestep too small". Every
 simulation therefore runs with sim/osdi_guard.c preloaded, which mends how ngspice retries a
