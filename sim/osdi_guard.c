@@ -131,16 +131,12 @@ static void note_change(int i, int kind, double from, double to) {
 }
 
 /*
- * ngspice 45 evaluates OSDI devices at CKTrhsOld (prev_solve) and keeps the failed iterate
- * when it retries a rejected time point at a shorter step. PSP103 has no voltage limiting,
- * so one runaway iterate at a clock edge grows to NaN and every retry fails with "timestep
- * too small".
- *
- * niiter returns on convergence without swapping CKTrhs and CKTrhsOld, so the point that
- * ngspice accepts is the iterate of its last load, as this guard left it. each call records
- * what it changed, and the record is judged once its point is known to be accepted: by a
- * transient attempt at a later time, by the first transient load after the operating point,
- * by the small-signal load after a DC operating point, or at exit.
+ * ngspice evaluates OSDI devices at CKTrhsOld (prev_solve). niiter returns on convergence
+ * without swapping CKTrhs and CKTrhsOld, so the point that ngspice accepts is the iterate of
+ * its last load, as this guard left it. each call records what it changed, and the record is
+ * judged once its point is known to be accepted: by a transient attempt at a later time, by
+ * the first transient load after the operating point, by the small-signal load after a DC
+ * operating point, or at exit.
  */
 static void guard(double *x, SimInfo *info) {
     int load = (info->flags & CALC_REACT_RESIDUAL) ? LOAD_TRAN
