@@ -207,6 +207,7 @@ proc rail_uv {variance} {
 puts "Trip noise is an estimate from .noise of the preamp plus the computed kT/C of the array, referred to the rail"
 puts "top_cap_pf = [format %.4g [expr {$top_capacitance * 1e12}]]"
 puts "charge_ratio = [format %.4g $charge_ratio]"
+puts "preamp_gain = [format %.4g $gain]"
 puts "ktc_uv = [rail_uv $ktc]"
 puts "phase1_uv = [rail_uv $sampled]"
 puts "phase2_uv = [rail_uv $compared]"

@@ -92,6 +92,11 @@ alter vhc dc=@VDD@
 ac lin 1 10k 10k
 let rail_gain = mag(v(top))
 print rail_gain
+alter vhs dc=@VDD@
+alter vhc dc=0
+ac lin 1 10k 10k
+let rail_gain_hyst = mag(v(top))
+print rail_gain_hyst
 .endc
 .end
 }]
@@ -100,12 +105,14 @@ if {[catch {
     set log [bench::spice ratio $deck]
     set reference_gain [bench::logged $log reference_gain]
     set rail_gain [bench::logged $log rail_gain]
+    set rail_gain_hyst [bench::logged $log rail_gain_hyst]
 } message]} {
     fail $message
 }
 
 set threshold [expr {$vref * $reference_gain / $rail_gain}]
 puts [format "rail_gain = %.6f" $rail_gain]
+puts [format "rail_gain_hyst = %.6f" $rail_gain_hyst]
 puts [format "reference_gain = %.6f" $reference_gain]
 puts [format "threshold_v = %.6f" $threshold]
 puts [format "ratio_err_mv = %.4f" [expr {1e3 * ($threshold - $ideal)}]]

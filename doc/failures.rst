@@ -189,3 +189,32 @@ constants there, with phase margin, gain, injection and trip noise still met at 
 corners and the four crossings, and the falling threshold at 1.0790 to 1.0795 V at the
 three corners. No row can hold this crossing, because a row's at can't set the passives,
 so it stays a case of make crossings.
+
+Latch decisions alternating near zero
+-------------------------------------
+
+The model bench's first latch run assumed that the decisions turn from high to low once as
+the latch input steps down by 25 uV a clock. At tt they alternated, high, low, high, over a
+band of about 0.25 mV at the latch input, since each decision leaves a small offset of the
+other sign for the next. The run now steps by 50 uV a clock over 1 mV either side, takes the
+latch's offset as the middle of the band and prints the band (latch_band_mv). Referred to
+the rail through the chain's gain of about 35 the band is under 10 uV.
+
+Model deciding on an unknown hysteresis state
+---------------------------------------------
+
+With hyst unknown, as before a power-on reset, the model's front end took the rail ratio as
+zero and decided low, so a model run would have hidden a sequencer that is never reset. An
+unknown hysteresis state now gives an unknown decision.
+
+Reversed hysteresis beyond the model bench's reach
+--------------------------------------------------
+
+With clkgen's hysteresis drives reversed (the planted fault hyst_drive_inverted), the chain
+turns at about 1.096 V, 16 mV above the threshold of the AC ratios. The first chain run
+searched only 6 mV either side and the bench stopped without a figure, and the model's
+threshold was read on the fall bench's ramp, whose slow window starts at 1.092 V. The chain
+now ramps by 3 mV a clock out to 21 mV either side, and vfall_model_v is read on a rail of
+the model's own falling 10 uV a clock from 1.110 V, so such a fault shows as a threshold
+out of limits. agree_mv is still read on the fall bench's ramp, and is not printed when
+either threshold lies outside its window.
