@@ -7,7 +7,7 @@ GUARD := $(abspath build/sim/osdi_guard.so)
 PYTHON_EXE ?= python3
 SAMPLER_GDS := build/gds/sampler.gds
 
-.PHONY: all seq guard layout plots rules function test tcltest signoff crossings clean
+.PHONY: all seq guard layout plots rules function test tcltest signoff crossings flow falsetrip table clean
 
 all: function
 
@@ -42,7 +42,41 @@ layout: $(SAMPLER_GDS)
 doc/sampler_layout.png: layout/png.py $(SAMPLER_GDS)
 	$(PYTHON_EXE) layout/png.py $(SAMPLER_GDS) $@
 
-plots: doc/sampler_layout.png
+plots: doc/sampler_layout.png doc/threshold_ramp.png doc/powerup.png doc/trip_noise.png doc/threshold_corners.png
+
+# datasheet plots: phony, so every make plots runs the benches again and no plot is kept
+# from an older run
+PLOT_VALUES ?= build/signoff/resaz/spec/values.csv
+PLOT_RUNS := build/plots/fall.tree build/plots/noise.tree build/plots/powerup.tree
+PLOT_PNGS := doc/threshold_ramp.png doc/powerup.png doc/trip_noise.png doc/threshold_corners.png
+PLOT_SIM_fall := --corner tt --samples 0
+PLOT_SIM_noise := --corner tt --at temp=125
+PLOT_SIM_powerup := --corner tt --at tramp=10u
+PLOT_DATA_threshold_ramp := fall build/plots/fall
+PLOT_DATA_powerup := powerup build/plots/powerup
+PLOT_DATA_trip_noise := noise build/plots/noise
+PLOT_DATA_threshold_corners = corners $(PLOT_VALUES)
+
+.PHONY: $(PLOT_RUNS) $(PLOT_PNGS)
+
+# the tree is read before the run starts, so a later edit can't pass as the run's commit
+$(PLOT_RUNS): build/plots/%.tree: guard layout
+	mkdir -p build/plots
+	rm -f $@
+	tree="$$(tclsh doc/plots/data.tcl tree)" && \
+	  LD_PRELOAD=$(GUARD) signoff sim signoff/resaz.toml $* $(PLOT_SIM_$*) -j 1 --out build/plots/$* && \
+	  echo "$$tree" > $@
+
+doc/threshold_ramp.png: build/plots/fall.tree
+doc/powerup.png: build/plots/powerup.tree
+doc/trip_noise.png: build/plots/noise.tree
+
+$(PLOT_PNGS): doc/%.png: doc/plots/data.tcl doc/plots/style.gp doc/plots/%.gp
+	mkdir -p build/plots
+	rm -f build/plots/$*.png
+	tclsh doc/plots/data.tcl $(PLOT_DATA_$*) build/plots/$*
+	gnuplot -e "base='build/plots/$*'" doc/plots/$*.gp
+	mv build/plots/$*.png $@
 
 # LU.b and the wide-metal spacing rules, measured by the project's own script
 rules: $(SAMPLER_GDS)
@@ -58,14 +92,39 @@ function: seq guard layout
 CROSSINGS := cold_high,hot_low,slow_bcs,fast_wcs
 CROSSING_BENCHES := clkgen settle ratio frontend pm noise latch por porsense xdown lvlup fall
 
+# first line of a record in runs/; the records themselves don't count as changes
+RECORD_COMMIT = echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!runs' || echo ', with uncommitted changes')"
+
 crossings: seq guard layout
 	mkdir -p runs
-	{ echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!runs' || echo ', with uncommitted changes')"; \
+	{ $(RECORD_COMMIT); \
 	  echo "command signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0"; \
 	  echo; \
 	  LD_PRELOAD=$(GUARD) signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
 	    --samples 0 -j $(JOBS) --out build/crossings 2>&1; echo "exit status $$?"; } > runs/crossings.txt
 	@cat runs/crossings.txt
+
+# 200,000 compares of the real-number model 1 mV above its own falling threshold, noise on
+falsetrip: seq guard layout
+	mkdir -p runs
+	{ $(RECORD_COMMIT); \
+	  echo "command signoff sim signoff/resaz.toml falsetrip --corner $(CORNER)"; \
+	  echo; \
+	  LD_PRELOAD=$(GUARD) signoff sim signoff/resaz.toml falsetrip --corner $(CORNER) -j 1 \
+	    --out build/falsetrip 2>&1; echo "exit status $$?"; \
+	  echo; \
+	  cat build/falsetrip/spec/falsetrip/$(CORNER)/command.log; } > runs/falsetrip.txt
+	@cat runs/falsetrip.txt
+
+# the sequencer through the kit's OpenROAD flow at the slow and fast corners
+flow:
+	rm -rf build/flow/seq
+	tclsh flow/flow.tcl build/flow/seq
+
+# results table from the last make signoff, worst of corners for each row
+table:
+	@tclsh tcl/table.tcl signoff/resaz.toml build/signoff/resaz/spec/values.csv \
+	  signoff/sampler.toml build/signoff/sampler/spec/values.csv
 
 tcltest: guard layout
 	tclsh tests/all.tcl

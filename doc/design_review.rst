@@ -4,8 +4,7 @@ Design review
 The findings of the design review of the plan (R1 to R9), two cases from a second
 reading of the plan and the specification (C1 and C2), and the findings of the review of
 the layout, model and logic sections (L1 to L5) are listed with the case that failed,
-its severity, the fix and the test or run that covers it. "Not yet built" names the bench or
-check that will cover it once the part exists.
+its severity, the fix and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -36,9 +35,10 @@ check that will cover it once the part exists.
      - breaks the release rule
      - The power-on reset puts the sequencer in its asserted state asynchronously, and
        hyst_l is the complement of RST_N by construction (rtl/seq.sv).
-     - powerlate bench (VDDL and a 1.088 V rail first, VDDA late), row
-       late_analog_supply_hold. The logic bench's per-cycle check is not yet built
-       (row logic_bench, pending).
+     - logic bench (row logic_bench), which checks hyst against RST_N at every clock and
+       right after each power-on reset, and holds reset for 60 clocks after a power-on
+       reset with the rail at 1.090 V; powerlate bench (VDDL and a 1.088 V rail first,
+       VDDA late), row late_analog_supply_hold
    * - R4
      - lvlup and the VDDL sense of the power-on reset are contests between an hv NMOS
        driven from VDDL and an hv PMOS driven from VDDA. The worst pair (ss, -40 C, VDDA
@@ -71,10 +71,10 @@ check that will cover it once the part exists.
      - The model's residual offset lacked injection, settling and leakage, which allowed a
        2.7 mV gap against the 2 mV agreement row.
      - misses model_agreement
-     - The residual offset is to be measured on the autozeroed preamp and latch with their
-       switches, on the array, over whole clocks, and the agreement run turns model noise
-       off.
-     - not yet built: model bench (row model_agreement, pending)
+     - The residual offset is measured on the analog chain (clock generator, extracted
+       array, preamp and latch) over whole clocks, and the agreement run turns the model's
+       noise off.
+     - model bench, every corner (row model_agreement)
    * - R9
      - No CPU budget. A hysteresis run starting at 1.2 V needed about 260 clocks.
      - CI aim at risk
@@ -87,8 +87,8 @@ check that will cover it once the part exists.
      - reversed hysteresis can ship
      - The hyst bench runs the whole circuit, with the sequencer's transistors driving the
        control: released first, ramped down until reset, then up.
-     - hyst bench, every corner (row hysteresis); a planted fault with the control
-       reversed is not yet built (pending)
+     - hyst bench, every corner (row hysteresis); the planted logic fault
+       hyst_equals_rst_n (hyst driven equal to RST_N), caught by the logic bench
    * - C2
      - A fast ramp just outside a 16 mV window could carry an out-of-limit threshold into
        the window and report it as a pass, for thresholds and hysteresis alike.
@@ -104,7 +104,8 @@ check that will cover it once the part exists.
      - misses model_agreement
      - The residual offset is measured and kept in rail volts at the trip point and is
        referred with the ratio it was measured with.
-     - not yet built: model bench, every corner (row model_agreement, pending)
+     - model bench, every corner (row model_agreement), which prints the ratios, the
+       residual in rail volts and the model's own threshold
    * - L2
      - Each column holds 5 rail and 9 reference units, so the trunks are 15 to 14, not 70
        to 126, and top-to-trunk coupling moves the threshold by about 5.6 mV per fF.
@@ -118,22 +119,25 @@ check that will cover it once the part exists.
      - A circuit fault that moves the model and the transistors alike keeps agree_mv near
        zero, and the model's gain had no effect with nothing added after it.
      - a wrong figure passes
-     - A row of the project's own will hold vfall_model_v to 1.072 to 1.088 V, and the
-       model adds the latch's offset after the preamp gain.
-     - not yet built: model bench and the planted model fault (pending)
+     - A row of the project's own holds vfall_model_v to 1.072 to 1.088 V, and the model
+       adds the latch's offset after the preamp gain.
+     - model bench, every corner (row vfall_model); the planted circuit fault
+       hyst_drive_inverted, which moves model and transistors alike to about 1.096 V
    * - L4
      - Whole-circuit clocks at 8 to 10 s, 30 fall runs and a fault aimed at the
        hysteresis row put CI at 51 to 61 minutes on 8 cores.
      - CI aim at risk
-     - Faults are aimed at short benches: the circuit fault at the frontend bench (4 us),
-       the layout fault at LVS. The reversed-hysteresis case is to be a logic fault caught
-       by the logic bench.
+     - Faults are aimed at short benches: one circuit fault at the frontend bench (4 us),
+       the other at the model bench, the layout fault at LVS, and the reversed-hysteresis
+       case is a logic fault caught by the logic bench in about a second.
      - CI wall time in the README; faults in signoff/resaz.toml and signoff/sampler.toml
    * - L5
      - A false-trip rail 1 mV above a threshold read on the 0.5 mV ramp can lie only
        0.5 mV above the true one, so the false-reset count comes out about 100 times too
        high.
      - a wrong figure
-     - The false-trip rail is to be set from the model's threshold computed from its
-       parameters, or found by bisection to 10 uV with noise off.
-     - not yet built: make falsetrip record (model, pending)
+     - The false-trip rail is set 1 mV above the model's threshold computed from its
+       parameters, and the bench checks with noise off that the model turns within 10 uV
+       of it.
+     - make falsetrip, recorded in runs/falsetrip.txt; falsetrip bench, every corner
+       (stretch row false_reset)

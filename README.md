@@ -132,7 +132,8 @@ the threshold that the extracted charge ratio sets, its error against 126/70 of 
 the capacitance from top to each group outside the units. That capacitance is 0.54 fF a
 unit, the unit's own plate and strap fringe, in the proportion of the unit counts.
 `make rules` measures LU.b and the wide-metal spacing rules of Metal1 to Metal5 and
-TopMetal2 on the GDS with layout/rules.py, and `make plots` draws the PNG above.
+TopMetal2 on the GDS with layout/rules.py, and `make plots` draws the PNG above with the
+datasheet's other plots.
 
 ## Benches
 
@@ -162,6 +163,8 @@ allowed range, and at 5 mV a clock between them.
 | por, porsense | power-on reset alone, VDDA ramp in 10 us, 100 us and 1 ms; VDDL ramp | release_vdda_v, por_hyst_mv, sense_ok |
 | clkgen, latch, frontend, settle, xdown, lvlup | one block each | the block's own budget |
 | ratio | command: AC runs of the extracted sampler alone (signoff/sampler.toml) | ratio_err_mv, threshold_v, top_rail_ff, top_hyst_ff, top_ref_ff |
+| model, falsetrip | command: block runs, the real-number model in Icarus, and the fall deck (see Model) | vfall_model_v, agree_mv; false_resets |
+| logic, flow | command: the sequencer's bench and reset test; its OpenROAD flow (see Sequencer) | failures, reset_unknowns; setup_slack_ns, hold_slack_ns, route_violations |
 
 `make crossings` runs each block's shortest bench once at the corners where the
 specification's ranges cross, from benches/crossings.toml, which includes the project's
@@ -170,10 +173,70 @@ configuration and adds the corners (ss at -40 C with VDDA 3.63 V and VDDL 1.08 V
 and writes runs/crossings.txt. Slow and cold at VDDA 2.97 V is the locked slow corner. CI
 does not run it.
 
-Two planted faults, each a patch in tests/faults/ that `signoff run` applies to a copy, show
-that a slip is caught: the autozero dummy's gate on p1e instead of p1eb (row
-frontend_injection) and a rail unit's bottom plate joined to the reference trunk in
-layout/sampler.py (LVS of signoff/sampler.toml).
+Four planted faults, each a patch in tests/faults/ that `signoff run` applies to a copy,
+show that a slip is caught:
+
+| fault | slip | caught by |
+|---|---|---|
+| az_dummy_phase | the autozero dummy's gate on p1e instead of p1eb | row frontend_injection |
+| hyst_drive_inverted | clkgen's hysteresis switch drives take the retiming flop's outputs the wrong way round, so hysteresis is reversed | row vfall_model (the model's own threshold moves to about 1.096 V with the transistors) |
+| hyst_equals_rst_n | the sequencer drives hyst equal to RST_N | row logic_bench |
+| rail_unit_on_reference_trunk | a rail unit's bottom plate also joined to the reference trunk in layout/sampler.py | LVS of signoff/sampler.toml |
+
+## Model
+
+model/resaz_model.sv is a real-number model of the monitor. Its front end holds the
+sampler, preamp and latch as one equation evaluated at each strobe,
+
+    dec = G ((C_R VCORE - C_F VREF)/C_T + (C_R/C_T) (V_res + V_n)) + V_latch > 0
+
+with C_R the 70 rail units, or 69 while the hysteresis unit is held, V_res the residual
+offset and V_n a seeded Gaussian sample of the trip noise, both in rail volts, G the
+preamp's open-loop gain and V_latch the latch's offset at its input. The real rtl/seq.sv
+turns the decisions into RST_N and hyst, and a change of hyst reaches the decision after
+next, as clkgen retimes it on p1.
+
+The model bench (`model`, a command bench in signoff/resaz.toml) takes every parameter from
+block runs at the same corner. The charge ratios come from the AC runs of the extracted
+array (benches/ratio.tcl), G and the trip noise from the noise estimate
+(benches/noise.tcl), V_latch from a clocked run of the latch with its input stepped by
+50 uV a clock, and V_res from the analog chain of the fall bench (clkgen, extracted array,
+preamp and latch) on a rail falling through the threshold, where the latch input is read at
+each strobe. V_res is the rail voltage at which that chain turns, less the threshold of the
+AC ratios and the latch's share, so it holds injection, settling and the Miller charge of
+the input pair, and it stays in rail volts. The bench then runs the model in Icarus with
+its noise off on a rail falling 10 uV a clock (vfall_model_v, the model's own threshold,
+held to 1.072 to 1.088 V by the row vfall_model), and model and transistors on the fall
+bench's ramp (agree_mv, row model_agreement).
+
+`make falsetrip` runs 200,000 model compares with the rail 1 mV above the model's threshold
+computed from its parameters, noise on, at seed 1 and the typical corner, and writes
+runs/falsetrip.txt. The bench first checks with noise off that the model turns within
+10 uV of that threshold. The same bench (`falsetrip`) feeds the stretch row false_reset at
+every corner.
+
+## Sequencer
+
+The sequencer's self-checking bench (tests/logic/logic_bench.sv) drives three copies of
+the model, one without noise and two with 250 uV rms at their own seeds, through slow ramps
+across both thresholds, 1 us steps, chatter within 1 mV of each threshold and 60 rounds of
+power-on resets at random clocks and times. A reference written from the rules
+(tests/logic/seq_checker.sv: 2 lows assert, 8 highs release, por asserts at once and its
+release passes two clock edges, hyst is the complement of RST_N) predicts RST_N and hyst
+from the observed decisions, and both are compared at every clock and right after each
+por. After a power-on reset with the rail at 1.090 V, reset must stay asserted. The reset
+test (tests/logic/reset_test.sv) starts the sequencer unknown, applies por and counts every
+X or Z on an output after por and every output that never leaves X. benches/logic.tcl runs
+both in Icarus as the command bench `logic`, and fails if a run made fewer checks than its
+fixed stimulus plans.
+
+flow/flow.tcl runs the kit's stock OpenROAD-flow-scripts on rtl/seq.sv (flow/config.mk,
+flow/seq.sdc) with CORNERS = slow fast (the kit's 1.08 V, 125 C and 1.32 V, -40 C
+libraries), a 5% derate and the 1 MHz clock, into build/flow/seq (`make flow`). The
+command bench `flow` reads the setup and hold slack of the routed, extracted block and the
+violations left after detailed routing from the flow's metrics. The flow synthesises with
+its own Yosys script, so its netlist (25 cells) is not cells/seq.spice (21 cells), which
+the benches simulate; both come from the same RTL.
 
 ## Use
 
@@ -189,10 +252,12 @@ on the machine, not in this repository. Its last line is the verdict, and only S
 is signed off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending, which CI prints.
 
-Tools: ngspice 45 with the kit's OSDI models, Yosys with read_slang, Tcl 8.6 with tcllib, GNU
-make, KLayout's Python module (under $PYTHON_EXE), Magic and Netgen, and the IHP SG13G2 kit
-under PDK_ROOT. CI installs make, gcc, tcl and tcllib from Debian and fails if a tool or the
-kit is missing.
+Tools: ngspice 45 with the kit's OSDI models, Yosys with read_slang, Icarus Verilog,
+OpenROAD with OpenROAD-flow-scripts under FLOW_HOME (default /opt/orfs/flow), Tcl 8.6 with
+tcllib, GNU make and GNU time, KLayout's Python module (under $PYTHON_EXE), Magic and
+Netgen, and the IHP SG13G2 kit under PDK_ROOT. CI installs make, gcc, tcl, tcllib and time
+from Debian and fails if a tool or the kit is missing. `make plots` also needs gnuplot
+(Debian gnuplot-nox).
 
 ## Simulating Resaz
 
@@ -221,12 +286,13 @@ the impedances given, since the reference carries a switched capacitive load eve
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block, the top level resaz.spice, and two generated netlists (sampler.spice from sampler.tcl, seq.spice from seq.tcl) |
 | rtl/ | the sequencer, SystemVerilog |
-| benches/ | ngspice decks, their Tcl post scripts and command benches, and crossings.toml |
-| tcl/ | measurements: raw-file reader, crossings, decisions at the strobe, worst of corners |
-| flow/ | the sequencer's Yosys script |
+| model/ | the real-number model, SystemVerilog |
+| benches/ | ngspice decks, their Tcl post scripts and command benches, the model's testbenches, and crossings.toml |
+| tcl/ | measurements: raw-file reader, crossings, decisions at the strobe, worst of corners; the results table |
+| flow/ | the sequencer's Yosys script for the simulation netlist, and its OpenROAD flow script, configuration and constraints |
 | sim/ | the Newton guard preloaded into ngspice |
 | layout/ | the KLayout script that draws the sampler, its PNG script and the rule measurement |
 | signoff/ | resaz.toml, the locked limits copy, sampler.toml, pending |
-| tests/ | tcltest files, the cases they read (cases/) and the planted faults (faults/) |
-| runs/ | recorded results of make targets that CI does not run (crossings.txt) |
-| doc/ | design review, design failures, the layout plot |
+| tests/ | tcltest files, the cases they read (cases/), the sequencer's bench and reset test (logic/) and the planted faults (faults/) |
+| runs/ | recorded results of make targets that CI does not run (crossings.txt, falsetrip.txt) |
+| doc/ | datasheet, design review, design failures, plots and their gnuplot scripts (plots/) |
