@@ -340,6 +340,9 @@ if {$mode eq "agreement"} {
     if {$value(compares) != $compares} {
         fail "model_falsetrip made $value(compares) compares, not $compares"
     }
+    puts "The rail is 1 mV above the model's threshold computed from its parameters, and with"
+    puts "noise off the model turns within 10 uV of that threshold. The noise is the trip noise"
+    puts "estimate at this corner's temperature, drawn afresh at each compare."
     puts "seed = $seed"
     puts [format "rail_v = %.6f" $rail]
     puts "compares = $value(compares)"
