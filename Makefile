@@ -121,9 +121,11 @@ flow:
 	rm -rf build/flow/seq
 	tclsh flow/flow.tcl build/flow/seq
 
-# results table from the last make signoff, worst of corners for each row
+# results table from the last make signoff, worst of corners for each row; the README's
+# table takes only the specification's rows (TABLE_ROWS=signoff/resaz.limits.toml)
+TABLE_ROWS ?= signoff/resaz.toml
 table:
-	@tclsh tcl/table.tcl signoff/resaz.toml build/signoff/resaz/spec/values.csv \
+	@tclsh tcl/table.tcl $(TABLE_ROWS) build/signoff/resaz/spec/values.csv \
 	  signoff/sampler.toml build/signoff/sampler/spec/values.csv
 
 tcltest: guard layout
