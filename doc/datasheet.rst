@@ -1,0 +1,413 @@
+Resaz brown-out monitor
+=======================
+
+Resaz watches the 1.2 V core rail (VCORE) of a power-management chip on IHP SG13G2 and
+asserts the active-low reset RST_N when the rail falls through 1.080 V. Reset is released
+once the rail is back above 1.0957 V. The rail and a 0.600 V reference are sampled on the
+bottom plates of one 14 by 14 cap_cmim array of 20 fF units, 70 for the rail and 126 for
+the reference, so the falling threshold is 126/70 of VREF and depends on a capacitor ratio
+only. Hysteresis holds one rail unit at VSS, which makes the rising threshold 126/69 of
+VREF. An autozeroed OTA amplifies the top-plate step and a StrongARM latch decides once a
+clock. The preamp stores its offset and low-frequency noise every clock, and no divider
+draws current from the rail.
+
+A sequencer in the logic domain asserts RST_N after two consecutive low decisions and
+releases it after eight consecutive high ones. A self-biased power-on reset holds RST_N
+until VDDA and VDDL are high enough for the monitor to take over.
+
+Block diagram
+-------------
+
+.. code-block:: text
+
+   VDDA domain                                                       VDDL domain
+
+   CLK ─► clkgen ─► p1 p2 p1e p1eb hs hc strobe ck
+   VCORE ─► sampler ─ top ─► preamp ─ out ─► latch ─ dec ─► xdown ─┐
+   VREF ──►                    ▲ IBIAS                              ├─► seq ─► RST_N
+   clkgen ck ───────────────────────────────────────────► xdown ───┤     │
+   por (VDDA and VDDL sense) ─────────────────────────────────────┘     │
+   clkgen hyst ◄─ lvlup ◄──────────────────────────────────────── hyst_l ┘
+
+.. list-table:: Blocks
+   :header-rows: 1
+   :widths: 12 60
+
+   * - block
+     - function
+   * - clkgen
+     - two non-overlapping phases with at least 15 ns gaps, an early phase p1e that opens
+       the autozero switches first, the strobe on CLK rising, and the hysteresis control
+       retimed on p1 rising
+   * - sampler
+     - 196 units of 20 fF in common centroid with a dummy ring, bottom-plate switches
+   * - preamp
+     - five-transistor OTA with a PMOS pair and a 13 uA tail, closed in unity gain in phase 1
+   * - latch
+     - stored reference vaz, static pre-stage, StrongARM and SR hold
+   * - por
+     - bandgap-referenced VDDA detector with hysteresis and a VDDL sense
+   * - xdown, lvlup
+     - level shifters between the analog and logic domains
+   * - seq
+     - rtl/seq.sv in sg13g2_stdcell: decision counts, power-on reset synchroniser
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 60
+
+   * - pin
+     - direction
+     - description
+   * - VDDA
+     - supply
+     - always-on analog supply, 2.97 to 3.63 V
+   * - VDDL
+     - supply
+     - always-on logic supply, 1.08 to 1.32 V
+   * - VSS
+     - supply
+     - ground of both domains
+   * - CLK
+     - input
+     - 1 MHz clock, 0 to VDDA, 50% duty
+   * - VCORE
+     - input
+     - the monitored rail
+   * - VREF
+     - input
+     - 0.600 V reference
+   * - IBIAS
+     - input
+     - 1 uA bias current, sunk by the preamp from a source fed by VDDA
+   * - RST_N
+     - output
+     - active-low reset in the VDDL domain
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 12 8
+
+   * - parameter
+     - min
+     - typ
+     - max
+     - unit
+   * - VDDA
+     - 2.97
+     - 3.3
+     - 3.63
+     - V
+   * - VDDL
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - junction temperature
+     - -40
+     - 27
+     - 125
+     - C
+   * - CLK frequency
+     -
+     - 1
+     -
+     - MHz
+   * - VREF
+     -
+     - 0.600
+     -
+     - V
+   * - IBIAS
+     -
+     - 1
+     -
+     - uA
+
+Electrical characteristics
+--------------------------
+
+Every figure below comes from one run of the project's CI (``make test``) on a clean clone
+of commit 36424a5, at the typical (tt, 3.3 V, 27 C), slow (ss, 2.97 V, -40 C, wcs passives)
+and fast (ff, 3.63 V, 125 C, bcs passives) corners. The source column says what was
+simulated: the extracted sampler layout (capacitance only) with the other blocks as
+schematics, the schematics alone, or the real-number model, and names the bench. A value is
+the range over the three corners, or the one corner at which its row is held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 18 12 20
+
+   * - parameter
+     - limit
+     - value
+     - unit
+     - source
+   * - falling threshold, 0.5 mV a clock
+     - 1.072 to 1.088
+     - 1.0790 to 1.0795
+     - V
+     - extracted sampler, schematic blocks (fall)
+   * - falling threshold, 8 mismatch samples a corner
+     - 1.072 to 1.088
+     - 1.0775 to 1.0800
+     - V
+     - extracted sampler, schematic blocks (fall)
+   * - rising threshold
+     -
+     - 1.0958
+     - V
+     - extracted sampler, schematic blocks (hyst)
+   * - hysteresis
+     - 10 to 20
+     - 16.0 to 16.5
+     - mV
+     - extracted sampler, schematic blocks (hyst)
+   * - trip noise at 125 C (estimate)
+     - at most 300
+     - 212.9 to 239.1
+     - uV rms
+     - extracted sampler, schematic blocks (noise)
+   * - reset delay, rail 1.2 to 1.0 V in 1 us
+     - at most 5
+     - 2.804
+     - us
+     - extracted sampler, schematic blocks (step)
+   * - rail at first release, ramps of 10 us and 100 us
+     - at least 1.0957
+     - 1.188 to 1.200
+     - V
+     - extracted sampler, schematic blocks (powerup)
+   * - preamp phase margin in the autozero loop
+     - at least 60
+     - 88.3 to 88.8
+     - deg
+     - extracted sampler, schematic blocks (pm)
+   * - supply current, VDDA and VDDL, tt
+     - at most 60
+     - 22.9
+     - uA
+     - extracted sampler, schematic blocks (supply)
+   * - power-on reset release, VDDA
+     - 2.4 to 2.97
+     - 2.498 to 2.767
+     - V
+     - schematic (por)
+   * - preamp open-loop gain
+     - at least 40
+     - 46.8 to 51.2
+     - dB
+     - extracted sampler, schematic blocks (frontend)
+   * - charge-ratio threshold error
+     - -1 to 1
+     - 0.0018 to 0.0023
+     - mV
+     - extracted sampler, schematic blocks (ratio)
+   * - model's falling threshold
+     - 1.072 to 1.088
+     - 1.0795 to 1.0798
+     - V
+     - model (model)
+   * - model against transistors
+     - at most 2
+     - 0.0012
+     - mV
+     - model and extracted sampler, schematic blocks (model)
+
+The trip noise is an estimate, since ngspice has no periodic noise analysis and its devices
+are silent in a transient. It adds the preamp's noise from .noise, sampled in phase 1 and
+compared in phase 2 one delay later, to the computed kT/C of the array, and refers the sum
+to the rail.
+
+Timing
+------
+
+Thresholds are the rail at the strobe of the first decision of the new sign. The sequencer
+takes each decision on the next falling edge of CLK, half a clock after the strobe, so
+RST_N follows a threshold with a lag set by the counts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 30
+
+   * - event
+     - RST_N lag
+     - note
+   * - rail falls through the falling threshold
+     - 1.5 us
+     - two low decisions; on the hyst bench's 0.5 mV a clock ramp RST_N falls at a rail
+       of 1.0785 to 1.0790 V (rst_fall_v)
+   * - rail rises through the rising threshold
+     - 7.5 us
+     - eight high decisions; on the same ramp RST_N rises at a rail of 1.0995 V
+       (rst_rise_v)
+   * - rail steps from 1.2 to 1.0 V in 1 us
+     - 2.804 us at most
+     - step bench, every corner, limit 5 us
+   * - power-on reset released
+     - two clock edges, then eight high decisions
+     - the synchroniser and the release count
+
+Power-up
+--------
+
+Until VDDA reaches the power-on reset's release level (2.50 to 2.77 V over corners and
+ramps of 10 us, 100 us and 1 ms) and VDDL is present, the power-on reset holds RST_N low,
+and its zero-current state holds reset as well. The power-on reset puts the sequencer in
+its asserted state with hysteresis on, so a rail that is up before VDDA but lies between
+the two thresholds keeps RST_N low. With VDDA, VDDL and VCORE ramping together, RST_N is
+first released at a rail of 1.188 (100 us ramp) to 1.200 (10 us ramp) V, above the rising threshold.
+
+.. image:: powerup.png
+
+What the sources must provide
+-----------------------------
+
+- CLK from 0 to VDDA with edges of a few ns. The benches drive it through 1 kohm with 5 ns
+  edges. The clock generator makes every phase from it, so its duty cycle sets the length
+  of both phases.
+- VREF of 0.600 V through at most 1 kohm. The 126 reference units, 2.5 pF, are switched
+  onto VREF at the start of every phase 1 and must settle within 10 ppm in 400 ns, which a
+  1 kohm source does (row sampler_settling). A bandgap buffer must absorb that 2.5 pF step
+  every clock.
+- IBIAS of 1 uA from a high-impedance source fed by VDDA (the benches use 50 Mohm in
+  parallel).
+- VCORE is sampled through the rail switches onto 70 units, 1.4 pF, every phase 2. The
+  benches drive it through 1 ohm.
+- RST_N drives one logic input and its wiring.
+
+In power-up the reference and bias must rise with VDDA and reach their values by
+VDDA = 1.2 V, as a bandgap does. A reference that followed VDDA in proportion would keep
+every decision high, and only the power-on reset would hold RST_N.
+
+Threshold, corners and mismatch
+-------------------------------
+
+.. image:: threshold_ramp.png
+
+.. image:: threshold_corners.png
+
+The falling threshold is set by the extracted array's charge ratio, 126/70 of VREF within
+0.0023 mV at the rail, less a residual offset of the autozeroed preamp and latch of
+0.24 to 0.50 mV. Mismatch (8 fixed-seed samples at each corner) spreads it over
+1.0775 to 1.0800 V.
+
+.. image:: trip_noise.png
+
+Real-number model
+-----------------
+
+model/resaz_model.sv decides at each strobe by
+
+.. code-block:: text
+
+   dec = G ((C_R VCORE - C_F VREF)/C_T + (C_R/C_T) (V_res + V_n)) + V_latch > 0
+
+and runs the real sequencer. Its parameters come from block runs at the same corner, made
+by the model bench in the same CI run, on the extracted array.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15
+
+   * - parameter
+     - tt
+     - slow
+     - fast
+   * - C_R/C_T, 70 units
+     - 0.34907
+     - 0.34975
+     - 0.34825
+   * - C_R/C_T, 69 units
+     - 0.34408
+     - 0.34475
+     - 0.34327
+   * - C_F/C_T
+     - 0.62832
+     - 0.62955
+     - 0.62685
+   * - threshold of the ratios (V)
+     - 1.08000
+     - 1.08000
+     - 1.08000
+   * - preamp gain G
+     - 102.4
+     - 116.3
+     - 81.0
+   * - latch offset V_latch (mV at its input)
+     - -0.009
+     - -0.043
+     - -0.011
+   * - residual offset V_res (mV at the rail)
+     - 0.357
+     - 0.245
+     - 0.503
+   * - trip noise (uV rms at the rail, corner temperature)
+     - 190.8
+     - 157.7
+     - 239.1
+   * - model's threshold (V)
+     - 1.07965
+     - 1.07976
+     - 1.07950
+   * - transistors on the fall ramp (V)
+     - 1.07955
+     - 1.07955
+     - 1.07905
+
+The model's falling threshold, on a rail falling 10 uV a clock, is held to the
+specification's 1.072 to 1.088 V by a row of the project's own (vfall_model). On the fall
+bench's ramp the model and the transistors turn at the same 0.5 mV step at every corner.
+
+In 200,000 compares at the typical corner with the rail 1 mV above the model's threshold
+computed from its parameters and noise on, the model gave no false resets
+(runs/falsetrip.txt, ``make falsetrip``).
+
+Sequencer
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 20 20
+
+   * - check
+     - limit
+     - result
+   * - logic bench failures (34,659 compared clocks)
+     - 0
+     - 0
+   * - unknown outputs after reset
+     - 0
+     - 0
+   * - worst setup slack, slow and fast, 5% derate
+     - at least 0 ns
+     - 19.36 ns
+   * - worst hold slack, slow and fast, 5% derate
+     - at least 0 ns
+     - 0.122 ns
+   * - violations after detailed routing
+     - 0
+     - 0
+
+The self-checking bench compares RST_N and hyst with a reference written from the rules at
+every clock of ramps, 1 us steps, chatter near both thresholds and power-on resets at random
+clocks. The reset test counts unknown outputs after the power-on reset in Icarus. The flow
+is the kit's stock OpenROAD-flow-scripts at the slow (1.08 V, 125 C) and fast (1.32 V,
+-40 C) libraries with a 5% derate and the 1 MHz clock. The routed block, 96 by 96 um, is
+sized for the stock power grid, not for its 25 cells.
+
+Sampler layout
+--------------
+
+.. image:: sampler_layout.png
+
+The sampler is 96.75 by 105.75 um. It passes the kit's DRC and LVS, and its extracted
+netlist is simulated in every bench that holds it. The top plate couples 0.54 fF a unit to
+its own group's bottom plate outside the units, in the proportion of the unit counts, so
+the ratio holds.

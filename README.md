@@ -28,50 +28,56 @@ current from the rail.
 
 Every figure in this table comes from one run of `.ci/run` (`make test`: `signoff run
 signoff/resaz.toml` and `signoff run signoff/sampler.toml`) on a clean clone of commit
-ed4a75f with an empty HOME, 8 cores, 2645 s. The sampler is simulated from its extracted
-layout (capacitance only) in every bench that holds it, and every other block from its
-schematic, with transistors and estimated wire loads. The worst of the three corners is
-given, and the corner where it falls. The mismatch row has 8 fixed-seed samples at each
-corner.
+36424a5 with an empty HOME, on 8 cores. Both configurations ended in SIGNOFF PASS, and CI
+took 3240 s. The sampler is simulated from its extracted layout (capacitance only) in every
+bench that holds it, and every other block from its schematic, with transistors and
+estimated wire loads. model_agreement compares the real-number model with those
+transistors, and the logic and flow rows judge the sequencer's RTL and its routed layout.
+The mismatch row has 8 fixed-seed samples at each corner. The table is the specification's
+rows as `make table TABLE_ROWS=signoff/resaz.limits.toml` prints them from that run (worst
+of corners by tcl/measure.tcl, and the span at each corner), with the extracted sampler's
+ratio row of signoff/sampler.toml.
 
 | row | limit | worst | at | tt | slow | fast |
 |---|---|---|---|---|---|---|
-| function (reset asserted falling, released rising) | 1 | 1 | all | 1 | 1 | 1 |
-| fall_threshold (V), extracted array | 1.072 to 1.088 | 1.0790 | fast | 1.0795 | 1.0795 | 1.0790 |
-| fall_threshold_mismatch (V), extracted array | 1.072 to 1.088 | 1.0775 | fast sample 4 | 1.0785 to 1.0800 | 1.0785 to 1.0800 | 1.0775 to 1.0795 |
-| hysteresis (mV) | 10 to 20 | 16.00 | slow | 16.50 | 16.00 | 16.50 |
-| rising threshold, at the decision (V) | | | | 1.0958 | 1.0958 | 1.0958 |
-| trip_noise at 125 C (uV rms, estimate), extracted array | at most 300 | 239.1 | fast | 224.8 | 212.9 | 239.1 |
-| reset_delay (us) | at most 5 | 2.804 | slow | 2.804 | 2.804 | 2.804 |
-| powerup_hold, rail at first release (V), 10 us / 100 us ramp | at least 1.0957 | 1.188 | 100 us ramp | 1.200 / 1.188 | 1.200 / 1.188 | 1.200 / 1.188 |
-| preamp_pm (deg), extracted array | at least 60 | 88.3 | tt | 88.3 | 88.8 | 88.8 |
-| supply_current (uA) | at most 60 | 22.9 | tt | 22.9 | | |
-| por_startup, VDDA at release (V) | at most 2.97 | 2.767 | fast, 10 us ramp | 2.515 to 2.699 | 2.498 to 2.655 | 2.540 to 2.767 |
-| ratio_error of the extracted sampler (mV at the rail) | -1.0 to 1.0 | 0.0023 | fast | 0.0020 | 0.0018 | 0.0023 |
-| model_agreement (mV) | at most 2 | not built | | | | |
-| logic_bench, logic_reset, flow rows | | not built | | | | |
+| function_tt | at least 1 | 1 | tt | 1 |  |  |
+| function | at least 1 | 1 | tt | 1 | 1 | 1 |
+| fall_threshold (V) | 1.072 to 1.088 | 1.079 | fast | 1.0795 | 1.0795 | 1.079 |
+| fall_threshold_mismatch (V) | 1.072 to 1.088 | 1.0775 | fast sample 4 | 1.0785 to 1.08 | 1.0785 to 1.08 | 1.0775 to 1.0795 |
+| hysteresis (mV) | 10 to 20 | 16.502 | tt | 16.502 | 16.002 | 16.502 |
+| trip_noise (uV rms) | at most 300 | 239.1 | fast temp=125 | 224.8 | 212.9 | 239.1 |
+| reset_delay (us) | at most 5 | 2.8043 | slow | 2.804 | 2.8043 | 2.8038 |
+| powerup_hold (V) | at least 1.0957 | 1.188 | tt tramp=100u | 1.188 to 1.2 | 1.188 to 1.2 | 1.188 to 1.2 |
+| preamp_pm (deg) | at least 60 | 88.336 | tt | 88.336 | 88.796 | 88.821 |
+| supply_current (uA) | at most 60 | 22.894 | tt | 22.894 |  |  |
+| por_startup (V) | at most 2.97 | 2.767 | fast tramp=10u | 2.5146 to 2.6987 | 2.4981 to 2.6547 | 2.54 to 2.767 |
+| model_agreement (mV) | at most 2 | 0.0012 | tt | 0.0012 | 0.0012 | 0.0012 |
+| logic_bench | at most 0 | 0 | tt | 0 |  |  |
+| logic_reset | at most 0 | 0 | tt | 0 |  |  |
+| flow_setup_slack (ns) | at least 0 | 19.356 | tt | 19.356 |  |  |
+| flow_hold_slack (ns) | at least 0 | 0.12244 | tt | 0.12244 |  |  |
+| flow_violations | at most 0 | 0 | tt | 0 |  |  |
+| fall_threshold_4mv (V), stretch | 1.076 to 1.084 | 1.079 | fast | 1.0795 | 1.0795 | 1.079 |
+| false_reset, stretch | at most 0 | 0 | tt | 0 | 0 | 0 |
+| ratio_error (mV) | -1.0 to 1.0 | 0.0023 | fast | 0.002 | 0.0018 | 0.0023 |
 
-With reset read at RST_N instead of at the decision, the thresholds lag by one clock of ramp
-falling (rst_fall_v, 1.0785 to 1.0790 V) and by the count of eight rising (rst_rise_v,
-1.0995 V). The project's own rows (block budgets, the supply pair of VDDA 3.63 V with VDDL
-1.08 V at ss and -40 C, the latch current at VDDA 3.63 V, the late analog supply) are all
-met in the same run and are listed in signoff/resaz.toml. Both planted faults were caught,
-and the sampler passed DRC, LVS and extraction (SIGNOFF PASS for signoff/sampler.toml).
-signoff/resaz.toml ends in SIGNOFF OPEN, with only the rows of the model, the logic bench
-and the flow open, which are not built yet and are listed in signoff/pending.
+The logic and flow rows run once, with no corner: the flow times its own slow and fast
+libraries. The model's own falling threshold (row vfall_model) is 1.0795 to 1.0798 V, and on
+the fall bench's ramp model and transistors turn at the same 0.5 mV step at every corner,
+so agree_mv is only the difference of the two readings of that step. With RST_N read
+instead of the decision, the thresholds lag by the counts (rst_fall_v 1.0785 to 1.0790 V,
+rst_rise_v 1.0995 V). The project's own rows are all met in the same run and are listed in
+signoff/resaz.toml; `make table` prints them all. All four planted faults were caught, and
+the sampler passed DRC, LVS and extraction. The pending list is empty.
 
-The block benches were also run once at the four crossing corners (`make crossings`,
-commit ed4a75f, extracted array), and every row of those benches was met there
-(runs/crossings.txt).
-
-A whole-circuit clock takes about 10 s of CPU on one thread at typical (the step bench,
-32 clocks in 343 s, in the CI run of commit 6df6f37), and the analog chain about 3 s. The
-hyst bench (131 clocks) and the power-up bench with a 100 us ramp set the critical path of
-CI, at about 20 minutes each when they run alone. In the run above, which shared the 8
-cores with `make crossings` on 2 cores for its first 19 minutes, they took about 25
-minutes, and CI took 2645 s (44 minutes), 14 minutes over the 30 minutes aimed at. The
-layout checks and both faults add less than a minute. The tcltest suite, with the guard's
-comparison against stock ngspice, takes about a minute.
+CI took 3240 s (54 minutes), 24 minutes over the 30 minutes aimed at. The spec rows took
+2531 s and the three faults 637 s, almost all of it the model bench rerun at the three
+corners for the model fault. Within the spec rows, the hyst bench (131 clocks) and the
+power-up bench with a 100 us ramp take about 20 minutes each on the whole circuit, and the
+model and falsetrip benches repeat their block runs (about 7 and 4 minutes a corner). A
+whole-circuit clock takes about 10 s of CPU on one thread at typical, and the analog chain
+about 3 s. The tcltest suite, with the guard's comparison against stock ngspice, takes
+about a minute.
 
 Stock ngspice 45 stops every whole-chain transient with "timestep too small". Every
 simulation therefore runs with sim/osdi_guard.c preloaded, which mends how ngspice retries a
@@ -171,7 +177,8 @@ specification's ranges cross, from benches/crossings.toml, which includes the pr
 configuration and adds the corners (ss at -40 C with VDDA 3.63 V and VDDL 1.08 V; ff at
 125 C with VDDA 2.97 V and VDDL 1.08 V; ss MOS with bcs passives; ff MOS with wcs passives),
 and writes runs/crossings.txt. Slow and cold at VDDA 2.97 V is the locked slow corner. CI
-does not run it.
+does not run it. Its last record, of commit ed4a75f on the extracted array, met every row
+of those benches.
 
 Four planted faults, each a patch in tests/faults/ that `signoff run` applies to a copy,
 show that a slip is caught:
