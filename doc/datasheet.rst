@@ -289,6 +289,10 @@ every decision high, and only the power-on reset would hold RST_N.
 Threshold, corners and mismatch
 -------------------------------
 
+The plots are drawn by ``make plots`` with the gnuplot scripts in doc/plots. The ramp, noise
+and power-up plots come from runs of commit 32716ad at tt, the corners plot from the CI run
+of commit 36424a5, and each names its run, corner and netlist beneath it.
+
 .. image:: threshold_ramp.png
 
 .. image:: threshold_corners.png

@@ -254,6 +254,16 @@ Two commands set everything up on a fresh machine with the tools below:
 | `make` | synthesises the sequencer, checks its committed netlist, and runs the whole circuit at the typical corner, printing every decision and RST_N |
 | `make test` | runs the tcltest suite, the layout rule measurement and `signoff run` on each configuration in signoff/ |
 
+Other targets, whose results are recorded or read by hand:
+
+| command | what it does |
+|---|---|
+| `make falsetrip` | 200,000 model compares 1 mV above the model's own threshold at the typical corner, into runs/falsetrip.txt |
+| `make crossings` | each block's shortest bench at the four crossing corners, into runs/crossings.txt |
+| `make flow` | the sequencer through OpenROAD-flow-scripts, into build/flow/seq |
+| `make plots` | runs the fall, noise and power-up benches at tt and draws the datasheet's plots; PLOT_VALUES names the values.csv of a `signoff run` for the corners plot |
+| `make table` | the results table of the last `make signoff`; TABLE_ROWS=signoff/resaz.limits.toml gives the specification's rows alone |
+
 `signoff` is the project's sign-off command and a tool that the project needs; it is installed
 on the machine, not in this repository. Its last line is the verdict, and only SIGNOFF PASS
 is signed off. SIGNOFF OPEN means that everything that failed is listed in
