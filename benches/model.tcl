@@ -26,18 +26,32 @@ set stdcells [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice 
 set fall_window 7.6e-6
 set fall_step 0.00051
 
-# another bench script, run in a folder of its own with the same corner
-proc script_figures {name args} {
-    global folder root
+# runs body in a folder of its own under the run's folder, which stands in for SIGNOFF_DIR meanwhile
+proc in_own_folder {name body} {
+    global folder
     set own [file join $folder $name]
     file mkdir $own
-    set saved $::env(SIGNOFF_DIR)
+    set saved [pwd]
+    cd $own
     set ::env(SIGNOFF_DIR) $own
-    set status [catch {exec tclsh [file join $root benches $name.tcl] {*}$args 2>@1} output]
-    set ::env(SIGNOFF_DIR) $saved
+    set status [catch {uplevel 1 $body} result]
+    set ::env(SIGNOFF_DIR) $folder
+    cd $saved
     if {$status} {
-        fail "benches/$name.tcl failed: $output"
+        fail $result
     }
+    return $result
+}
+
+# figures of another bench script at the same corner
+proc script_figures {name} {
+    global root
+    set output [in_own_folder $name {
+        if {[catch {exec tclsh [file join $root benches $name.tcl] 2>@1} output]} {
+            error "benches/$name.tcl failed: $output"
+        }
+        set output
+    }]
     set figures {}
     foreach line [split $output \n] {
         if {[regexp {^(\w+) = (\S+)$} $line -> key value]} {
@@ -107,22 +121,10 @@ proc bench_deck {file replace control} {
 }
 
 proc simulate {name deck} {
-    global folder
-    set own [file join $folder $name]
-    file mkdir $own
-    set saved [pwd]
-    cd $own
-    set ::env(SIGNOFF_DIR) $own
-    set status [catch {
+    return [in_own_folder $name {
         bench::spice $name $deck
         bench::vectors $name
-    } result]
-    set ::env(SIGNOFF_DIR) $folder
-    cd $saved
-    if {$status} {
-        fail $result
-    }
-    return $result
+    }]
 }
 
 # one {time rail decision difference} a strobe; difference is the latch's input, vaz less in,
@@ -246,25 +248,21 @@ puts [format "noise_uv = %.2f" [expr {$noise * 1e6}]]
 puts [format "vth_model_v = %.6f" $vth_model]
 
 proc icarus {name top defines arguments} {
-    global folder root
-    set own [file join $folder $name]
-    file mkdir $own
+    global root
     set sources [list [file join $root rtl seq.sv] [file join $root model resaz_model.sv] [file join $root benches $top.sv]]
     set options {}
     dict for {key value} $defines {
         lappend options -P$top.$key=$value
     }
-    if {[catch {exec iverilog -g2012 -o [file join $own $top.vvp] {*}$options {*}$sources 2>@1} message]} {
-        fail "iverilog on $top: $message"
-    }
-    set saved [pwd]
-    cd $own
-    set status [catch {exec vvp -n $top.vvp {*}$arguments 2>@1} output]
-    cd $saved
-    if {$status} {
-        fail "vvp on $top: $output"
-    }
-    return $output
+    return [in_own_folder $name {
+        if {[catch {exec iverilog -g2012 -o $top.vvp {*}$options {*}$sources 2>@1} message]} {
+            error "iverilog on $top: $message"
+        }
+        if {[catch {exec vvp -n $top.vvp {*}$arguments 2>@1} output]} {
+            error "vvp on $top: $output"
+        }
+        set output
+    }]
 }
 
 set parameters [dict create RailRatio $rail_ratio RailRatioHyst $rail_ratio_hyst RefRatio $ref_ratio \
