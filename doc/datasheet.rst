@@ -134,7 +134,7 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from one run of the project's CI (``make test``) on a clean clone
-of commit 36424a5, at the typical (tt, 3.3 V, 27 C), slow (ss, 2.97 V, -40 C, wcs passives)
+of commit 8fd7533, at the typical (tt, 3.3 V, 27 C), slow (ss, 2.97 V, -40 C, wcs passives)
 and fast (ff, 3.63 V, 125 C, bcs passives) corners. The source column says what was
 simulated: the extracted sampler layout (capacitance only) with the other blocks as
 schematics, the schematics alone, or the real-number model, and names the bench. A value is

@@ -28,9 +28,10 @@ current from the rail.
 
 Every figure in this table comes from one run of `.ci/run` (`make test`: `signoff run
 signoff/resaz.toml` and `signoff run signoff/sampler.toml`) on a clean clone of commit
-36424a5 with an empty HOME, on 8 cores. Both configurations ended in SIGNOFF PASS, and CI
-took 3240 s. The sampler is simulated from its extracted layout (capacitance only) in every
-bench that holds it, and every other block from its schematic, with transistors and
+8fd7533 with an empty HOME, on 8 cores. Both configurations ended in SIGNOFF PASS, and CI
+took 3056 s. An earlier run, of commit 36424a5, gave the same figures in 3240 s. The
+sampler is simulated from its extracted layout (capacitance only) in every bench that holds
+it, and every other block from its schematic, with transistors and
 estimated wire loads. model_agreement compares the real-number model with those
 transistors, and the logic and flow rows judge the sequencer's RTL and its routed layout.
 The mismatch row has 8 fixed-seed samples at each corner. The table is the specification's
@@ -70,8 +71,8 @@ rst_rise_v 1.0995 V). The project's own rows are all met in the same run and are
 signoff/resaz.toml; `make table` prints them all. All four planted faults were caught, and
 the sampler passed DRC, LVS and extraction. The pending list is empty.
 
-CI took 3240 s (54 minutes), 24 minutes over the 30 minutes aimed at. The spec rows took
-2531 s and the three faults 637 s, almost all of it the model bench rerun at the three
+CI took 3056 s (51 minutes), 21 minutes over the 30 minutes aimed at. The spec rows took
+2313 s and the three faults 671 s, almost all of it the model bench rerun at the three
 corners for the model fault. Within the spec rows, the hyst bench (131 clocks) and the
 power-up bench with a 100 us ramp take about 20 minutes each on the whole circuit, and the
 model and falsetrip benches repeat their block runs (about 7 and 4 minutes a corner). A
