@@ -1,24 +1,19 @@
 `timescale 1ns / 1ps
 
-module model_fall #(
-  parameter real RailRatio     = 70.0 / 196.0,
-  parameter real RailRatioHyst = 69.0 / 196.0,
-  parameter real RefRatio      = 126.0 / 196.0,
-  parameter real Residual      = 0.0,
-  parameter real Noise         = 0.0,
-  parameter real Gain          = 100.0,
-  parameter real LatchOffset   = 0.0
-);
+module model_fall;
+
+  // written by the block runs of this corner
+  `include "model_parameters.svh"
 
   logic clk = 1'b0;
   logic dec;
   real  vcore, vref = 0.6;
   real  ramp_time[$], ramp_value[$];
 
-  // hysteresis held released, as the fall deck holds it
+  // noise off and hysteresis held released, as in the fall deck
   resaz_front #(
     .RailRatio(RailRatio), .RailRatioHyst(RailRatioHyst), .RefRatio(RefRatio),
-    .Residual(Residual), .Noise(Noise), .Gain(Gain), .LatchOffset(LatchOffset)
+    .Residual(Residual), .Noise(0.0), .Gain(Gain), .LatchOffset(LatchOffset)
   ) front (
     .clk, .vcore, .vref, .hyst(1'b0), .dec
   );

@@ -1,15 +1,9 @@
 `timescale 1ns / 1ps
 
-module model_falsetrip #(
-  parameter real RailRatio     = 70.0 / 196.0,
-  parameter real RailRatioHyst = 69.0 / 196.0,
-  parameter real RefRatio      = 126.0 / 196.0,
-  parameter real Residual      = 0.0,
-  parameter real Noise         = 0.0,
-  parameter real Gain          = 100.0,
-  parameter real LatchOffset   = 0.0,
-  parameter int  Seed          = 1
-);
+module model_falsetrip;
+
+  // written by the block runs of this corner
+  `include "model_parameters.svh"
 
   logic clk = 1'b0, por = 1'b1;
   logic dec, rst_n, hyst, probe_dec;

@@ -218,3 +218,13 @@ now ramps by 3 mV a clock out to 21 mV either side, and vfall_model_v is read on
 the model's own falling 10 uV a clock from 1.110 V, so such a fault shows as a threshold
 out of limits. agree_mv is still read on the fall bench's ramp, and is not printed when
 either threshold lies outside its window.
+
+Residual read inside the p1e edge
+---------------------------------
+
+The first fixed-rail residual run took the end of phase 1 where p1e fell through 90 % of
+VDDA. p1e and the strobe fall together in under a nanosecond, and by that point the
+switch's overlap and the latch reset had already pulled the top plate down by about
+0.3 mV, which the run read as a residual of 2.99 mV at tt against 0.36 mV from the chain.
+The top plate is settled in unity gain for the last part of phase 1, so the run now reads
+it 5 ns before p1e falls through half of VDDA, and the residual is 0.42 mV at tt.

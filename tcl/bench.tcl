@@ -42,6 +42,21 @@ proc bench::reset_level {vectors floor} {
     return $level
 }
 
+# runs body in a folder of its own under the run's folder, which stands in for SIGNOFF_DIR
+# meanwhile, so that every run of a command bench keeps its files apart
+proc bench::in_folder {name body} {
+    set folder [bench::setting SIGNOFF_DIR]
+    set own [file join $folder $name]
+    file mkdir $own
+    set saved [pwd]
+    cd $own
+    set ::env(SIGNOFF_DIR) $own
+    set status [catch {uplevel 1 $body} result]
+    set ::env(SIGNOFF_DIR) $folder
+    cd $saved
+    return -code $status $result
+}
+
 # command benches: write a deck into the run's folder, run it and return its log
 proc bench::spice {name deck} {
     set path [file join [bench::setting SIGNOFF_DIR] $name]

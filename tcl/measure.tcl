@@ -81,6 +81,70 @@ proc measure::threshold {decisions sign step {after 0}} {
     error "no decision changed to $sign"
 }
 
+# change of a node over each compare phase, from lead before p1e falls through freeze to the
+# strobe rising through fire; one {time rail change} a strobe with a p1e fall in the clock
+# before it. the start is taken ahead of the edge, as p1e and the strobe kick the node while
+# they fall.
+proc measure::compare_steps {times node p1e strobe rail freeze fire lead} {
+    set falls [measure::crossings $times $p1e $freeze fall]
+    set found {}
+    foreach edge [measure::crossings $times $strobe $fire rise] {
+        set start ""
+        foreach fall $falls {
+            if {$fall >= $edge} break
+            set start [expr {$fall - $lead}]
+        }
+        if {$start eq "" || $start < [lindex $times 0] || $edge - $start > 1e-6} continue
+        set change [expr {[measure::value_at $times $node $edge] - [measure::value_at $times $node $start]}]
+        lappend found [list $edge [measure::value_at $times $rail $edge] $change]
+    }
+    return $found
+}
+
+# straight line through {time rail change} points, change = slope (rail - centre) + intercept;
+# returns {offset slope}, offset being the rail shift that the intercept stands for
+proc measure::rail_offset {steps centre} {
+    set count [llength $steps]
+    set rails {}
+    foreach step $steps {
+        if {[llength $step] != 3} {
+            error "a step is not {time rail change}: $step"
+        }
+        lassign $step - rail change
+        if {![string is double -strict $rail] || ![string is double -strict $change]
+                || [regexp -nocase {nan|inf} "$rail $change"]} {
+            error "a step holds no number: $step"
+        }
+        dict set rails $rail 1
+    }
+    if {[dict size $rails] < 2} {
+        error "a line needs steps at two rails at least, not [dict size $rails]"
+    }
+    set sum_x 0.0
+    set sum_y 0.0
+    foreach step $steps {
+        lassign $step - rail change
+        set sum_x [expr {$sum_x + $rail - $centre}]
+        set sum_y [expr {$sum_y + $change}]
+    }
+    set mean_x [expr {$sum_x / $count}]
+    set mean_y [expr {$sum_y / $count}]
+    set sxx 0.0
+    set sxy 0.0
+    foreach step $steps {
+        lassign $step - rail change
+        set x [expr {$rail - $centre - $mean_x}]
+        set sxx [expr {$sxx + $x * $x}]
+        set sxy [expr {$sxy + $x * ($change - $mean_y)}]
+    }
+    set slope [expr {$sxy / $sxx}]
+    if {$slope == 0} {
+        error "the change does not follow the rail"
+    }
+    set intercept [expr {$mean_y - $slope * $mean_x}]
+    return [list [expr {$intercept / $slope}] $slope]
+}
+
 # the corner whose value is farthest outside or nearest to the limits
 proc measure::worst {figures min max} {
     if {[dict size $figures] == 0} {

@@ -140,6 +140,75 @@ test threshold-fast-ramp {a change after a 5 mV step fails} -body {
     measure::threshold $decisions 0 0.00051
 } -returnCodes error -match glob -result {*more than the*}
 
+# one clock a microsecond: p1e falls at 0.45 us, the strobe rises at 0.95 us, and the node
+# moves by change over the compare phase on a rail that steps each clock, after a kick of
+# 1 mV at the p1e fall that the start 5 ns ahead of it must miss
+proc compare_clocks {rails changes} {
+    set times {}
+    set p1e {}
+    set strobe {}
+    set node {}
+    set rail {}
+    set level 0.6
+    foreach value $rails change $changes clock [lsearch -all $rails *] {
+        set base [expr {$clock * 1e-6}]
+        foreach offset {0 0.447e-6 0.4495e-6 0.4505e-6 0.46e-6 0.94e-6 0.96e-6} \
+                phase {1 1 1 0 0 0 0} kick {0 0 1 1 0 0 0} fire {0 0 0 0 0 0 1} {
+            lappend times [expr {$base + $offset}]
+            lappend p1e [expr {$phase ? 3.3 : 0.0}]
+            lappend strobe [expr {$fire ? 3.3 : 0.0}]
+            set moved [expr {$phase ? 0.0 : $change * max(0.0, min(1.0, ($offset - 0.46e-6) / 0.48e-6))}]
+            lappend node [expr {$level + $moved - 1e-3 * $kick}]
+            lappend rail $value
+        }
+    }
+    return [list $times $p1e $strobe $node $rail]
+}
+
+test compare-steps {the node's change from the p1e fall to the strobe, clock by clock} -body {
+    lassign [compare_clocks {1.08 1.082 1.078} {1e-4 3e-4 -1e-4}] times p1e strobe node rail
+    set found {}
+    foreach step [measure::compare_steps $times $node $p1e $strobe $rail 1.65 0.33 5e-9] {
+        lassign $step time level change
+        lappend found [format "%.3f %.4f %.6f" [expr {$time * 1e6}] $level $change]
+    }
+    set found
+} -result {{0.942 1.0800 0.000100} {1.942 1.0820 0.000300} {2.942 1.0780 -0.000100}}
+
+test compare-steps-order {a strobe before the first p1e fall gives no step} -body {
+    set times {0 0.2e-6 0.22e-6 0.44e-6 0.46e-6 0.9e-6}
+    set p1e {3.3 3.3 3.3 3.3 0 0}
+    set strobe {0 0 3.3 3.3 3.3 3.3}
+    set node {0.6 0.6 0.6 0.6 0.61 0.61}
+    measure::compare_steps $times $node $p1e $strobe $node 1.65 0.33 5e-9
+} -result {}
+
+test rail-offset {a line 0.1 V/V that reads 2 mV high at the centre} -body {
+    set steps {}
+    foreach rail {1.078 1.080 1.080 1.082} {
+        lappend steps [list 0 $rail [expr {0.1 * ($rail - 1.080) + 0.0002}]]
+    }
+    lassign [measure::rail_offset $steps 1.080] offset slope
+    list [near $offset 0.002 1e-12] [near $slope 0.1 1e-9]
+} -result {1 1}
+
+test rail-offset-sign {a change below the line reads the rail low} -body {
+    set steps {}
+    foreach rail {1.082 1.078 1.080} {
+        lappend steps [list 0 $rail [expr {0.25 * ($rail - 1.080) - 0.0001}]]
+    }
+    lassign [measure::rail_offset $steps 1.080] offset slope
+    list [near $offset -0.0004 1e-12] [near $slope 0.25 1e-9]
+} -result {1 1}
+
+test rail-offset-one-rail {steps at one rail alone fail} -body {
+    measure::rail_offset {{0 1.08 1e-4} {1 1.08 2e-4}} 1.08
+} -returnCodes error -match glob -result {*two rails*}
+
+test rail-offset-garbled {a step with no number fails} -body {
+    measure::rail_offset {{0 1.08 1e-4} {1 1.082 nan}} 1.08
+} -returnCodes error -match glob -result {*no number*}
+
 test worst-order {worst of two corners, both orders} -body {
     list [measure::worst {tt 1.081 slow 1.087} 1.072 1.088] [measure::worst {slow 1.087 tt 1.081} 1.072 1.088]
 } -result {{slow 1.087} {slow 1.087}}
