@@ -2,9 +2,10 @@ Design review
 =============
 
 The findings of the design review of the plan (R1 to R9), two cases from a second
-reading of the plan and the specification (C1 and C2), and the findings of the review of
-the layout, model and logic sections (L1 to L5) are listed with the case that failed,
-its severity, the fix and the test or run that covers it.
+reading of the plan and the specification (C1 and C2), the findings of the review of
+the layout, model and logic sections (L1 to L5) and those of the review of the model
+repair and the comparator layout (M1 to M5) are listed with the case that failed, its
+severity, the fix and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -141,3 +142,16 @@ its severity, the fix and the test or run that covers it.
        of it.
      - make falsetrip, recorded in runs/falsetrip.txt; falsetrip bench, every corner
        (stretch row false_reset)
+   * - M1
+     - The model took its residual offset from the fall deck's analog chain on a ramp
+       through the threshold and was then compared with the same fall deck, so the
+       agreement (0.0012 mV at every corner) held by construction.
+     - a wrong figure passes
+     - Every parameter comes from block runs. The residual comes from a fixed-rail clocked
+       run of clkgen, the extracted array, the preamp and the latch (benches/residual.sp),
+       with the rail at the threshold of the AC ratios and 2 mV either side, as the top
+       plate's change from the end of phase 1 to the strobe, referred to the rail by the
+       slope of the same run. The fall deck runs only in the agreement bench.
+     - model bench, every corner (row model_agreement); params bench, every corner (row
+       vfall_model), which also catches the planted fault hyst_drive_inverted; tcltest
+       cases compare-steps and rail-offset

@@ -228,3 +228,13 @@ switch's overlap and the latch reset had already pulled the top plate down by ab
 0.3 mV, which the run read as a residual of 2.99 mV at tt against 0.36 mV from the chain.
 The top plate is settled in unity gain for the last part of phase 1, so the run now reads
 it 5 ns before p1e falls through half of VDDA, and the residual is 0.42 mV at tt.
+
+Residual run far from the trip point
+------------------------------------
+
+With clkgen's hysteresis drives reversed (hyst_drive_inverted), the fixed-rail run at the
+threshold of the AC ratios lay about 16 mV below the circuit's trip point. The preamp output
+clipped, the fitted slope doubled, and the model's threshold came out at 1.0891 V, only
+1.1 mV outside its row. The run is now repeated centred on the trip point that it found
+while that lies more than 1 mV from its centre, up to four runs. The reversed drives then
+give 1.0952 V at tt in three runs, and a good circuit needs one.

@@ -204,18 +204,27 @@ preamp's open-loop gain and V_latch the latch's offset at its input. The real rt
 turns the decisions into RST_N and hyst, and a change of hyst reaches the decision after
 next, as clkgen retimes it on p1.
 
-The model bench (`model`, a command bench in signoff/resaz.toml) takes every parameter from
-block runs at the same corner. The charge ratios come from the AC runs of the extracted
-array (benches/ratio.tcl), G and the trip noise from the noise estimate
-(benches/noise.tcl), V_latch from a clocked run of the latch with its input stepped by
-50 uV a clock, and V_res from the analog chain of the fall bench (clkgen, extracted array,
-preamp and latch) on a rail falling through the threshold, where the latch input is read at
-each strobe. V_res is the rail voltage at which that chain turns, less the threshold of the
-AC ratios and the latch's share, so it holds injection, settling and the Miller charge of
-the input pair, and it stays in rail volts. The bench then runs the model in Icarus with
-its noise off on a rail falling 10 uV a clock (vfall_model_v, the model's own threshold,
-held to 1.072 to 1.088 V by the row vfall_model), and model and transistors on the fall
-bench's ramp (agree_mv, row model_agreement).
+Every parameter comes from block runs at the same corner (benches/model_blocks.tcl). The
+charge ratios come from the AC runs of the extracted array (benches/ratio.tcl), G and the
+trip noise from the noise estimate (benches/noise.tcl), and V_latch from a clocked run of the
+latch with its input stepped by 50 uV a clock. V_res comes from a clocked run of clkgen, the
+extracted array, the preamp and the latch on a fixed rail (benches/residual.sp): five clocks
+at the threshold of the AC ratios, then three 2 mV above and three 2 mV below it. The top
+plate's change from the end of phase 1 (5 ns before p1e falls) to the strobe, fitted against
+the rail, gives the rail at which the top plate stays put, and V_res is its distance from the
+threshold of the ratios, in rail volts. The slope of the same fit is the clocked rail-to-top
+ratio, about 0.11 with the input pair's Miller charge against 0.35 in the AC runs, so V_res
+holds injection, settling and that charge at the trip point. A trip point more than 1 mV
+from the run's centre is run again centred on it, up to four runs, so the steps straddle it.
+No run of the chain whose threshold the model is compared with sets a parameter.
+
+Three command benches of signoff/resaz.toml make these block runs and write the parameters
+into model_parameters.svh in their run folder, which both testbenches include
+(benches/model_icarus.tcl runs them in Icarus). `params` prints the parameters and the
+model's own threshold with its noise off on a rail falling 10 uV a clock (vfall_model_v,
+held to 1.072 to 1.088 V by the row vfall_model). `model` runs the model and the fall deck
+on transistors on the fall bench's ramp (agree_mv, row model_agreement), and is the only
+bench that runs the fall deck for the model. `falsetrip` is described below.
 
 `make falsetrip` runs 200,000 model compares with the rail 1 mV above the model's threshold
 computed from its parameters, noise on, at seed 1 and the typical corner, and writes
