@@ -1,5 +1,6 @@
 clkgen testbench
 .include ../cells/clkgen.spice
+.include clkgen_loads.spice
 .param vdd=3.3 vddl=1.2
 
 va vdda 0 {vdd}
@@ -10,21 +11,10 @@ rclk clksrc clk 1k
 vhyst hystsrc 0 pwl(0 0 2.85u 0 2.855u {vdd} 4.85u {vdd} 4.855u 0)
 rhyst hystsrc hyst 1k
 
-x1 vdda 0 clk hyst p1 p1e p1eb p2 hs hc strobe ck ckb clkgen
-
-* next-stage loads
-xl1 p1 0 cparasitic c=150f
-xl2 p2 0 cparasitic c=150f
-xl3 hs 0 cparasitic c=30f
-xl4 hc 0 cparasitic c=30f
-xl5 p1e 0 cparasitic c=40f
-xl6 p1eb 0 cparasitic c=20f
-xl7 strobe 0 cparasitic c=60f
-xl8 ck 0 cparasitic c=10f
-xl9 ckb 0 cparasitic c=10f
+x1 vdda 0 clk hyst p1 p1e p1eb p2 hs hc strobe ck ckb clkgen_loaded
 
 * a starting state for the hysteresis flop, without which the operating point can stall
-.nodeset v(x1.hon)=0 v(x1.honb)={vdd}
+.nodeset v(x1.xclkgen.hon)=0 v(x1.xclkgen.honb)={vdd}
 .tran 0.5n 6.2u
 
 * edges of the second clock (CLK rises at 1.1 us)
@@ -34,6 +24,7 @@ xl9 ckb 0 cparasitic c=10f
 .meas tran lead trig v(strobe) val='vdd/2' rise=2 targ v(p2) val='vdd/2' fall=2
 .meas tran strobedelay trig v(clk) val='vdd/2' rise=2 targ v(strobe) val='vdd/2' rise=2
 .meas tran p1efirst trig v(p1e) val='vdd/2' fall=2 targ v(strobe) val='vdd/2' fall=2
+.meas tran p1ehigh trig v(p1e) val='vdd/2' rise=2 targ v(p1e) val='vdd/2' fall=2
 .meas tran iavg avg i(va) from=1.1u to=6.1u
 
 * hon is sampled at the p1 rise near 3.19 us and again near 5.19 us
@@ -50,6 +41,7 @@ xl9 ckb 0 cparasitic c=10f
 .meas tran lead_ns param='lead*1e9'
 .meas tran strobe_ns param='strobedelay*1e9'
 .meas tran p1e_skew_ns param='p1efirst*1e9'
+.meas tran p1e_high_ns param='p1ehigh*1e9'
 .meas tran idd_ua param='-iavg*1e6'
 .meas tran hon_ok param='(hson > 0.9*vdd) && (hcon < 0.1*vdd) && (hs1 > 0.9*vdd) && (hs2 < 0.1*vdd) && (hc1 < 0.1*vdd) && (hc2 > 0.9*vdd)'
 
