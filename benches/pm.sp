@@ -2,10 +2,13 @@ preamp phase margin in the autozero loop
 .include ../cells/sampler.spice
 .include ../cells/preamp.spice
 .include ../cells/latch.spice
+.include ../cells/clkgen.spice
+.include clkgen_loads.spice
 .lib cornerMOShv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 
 .param vdd=3.3 vrefv=0.6 vcorev=1.08
+.csparam half_vdd={vdd/2}
 
 * supplies and bias
 vvdda vdda 0 {vdd}
@@ -46,7 +49,15 @@ vout_probe out_probe 0 {vrefv}
 vtop_probe top_probe 0 {vrefv+1m}
 xprobe vdda 0 ibias_probe vref top_probe out_probe p1e p1eb preamp
 
-.save v(top) v(vref_amp) i(vtop_probe)
+* clkgen clocked as in its own bench, for the autozero window at this corner. its flop
+* has no nodeset here, because with one stock ngspice stopped the transient at the first
+* clock edge, and p1e does not depend on the flop
+vclkgen_clk clkgen_source 0 pulse(0 {vdd} 100n 5n 5n 495n 1u)
+rclkgen_clk clkgen_source clkgen_clk 1k
+xclkgen vdda 0 clkgen_clk 0 clkgen_p1 clkgen_p1e clkgen_p1eb clkgen_p2 clkgen_hs clkgen_hc
++ clkgen_strobe clkgen_ck clkgen_ckb clkgen_loaded
+
+.save v(top) v(vref_amp) i(vtop_probe) v(clkgen_p1e)
 
 .control
 op
@@ -61,8 +72,14 @@ let loop_deg = 180/pi*cph(loop)
 meas ac ugf_hz when loop_db=0
 meas ac loop_deg_at_ugf find loop_deg at=ugf_hz
 let pm_deg = 180+loop_deg_at_ugf
-let settle_taus = 2*pi*ugf_hz*400n
-print pm_deg settle_taus
+print pm_deg
+
+* p1e high time in the second clock
+tran 0.5n 1.7u
+meas tran p1e_high trig v(clkgen_p1e) val=$&half_vdd rise=2 targ v(clkgen_p1e) val=$&half_vdd fall=2
+let p1e_high_ns = p1e_high*1e9
+let settle_taus = 2*pi*ac1.ugf_hz*p1e_high
+print p1e_high_ns settle_taus
 .endc
 
 .end

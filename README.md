@@ -166,12 +166,17 @@ allowed range, and at 5 mV a clock between them.
 | powerlate | whole circuit, VDDL and a 1.088 V rail first, VDDA 20 us later | late_rst_max_v |
 | supply | whole circuit, six whole clocks with reset released | idd_ua |
 | noise | command: .noise of the preamp plus the computed kT/C of the array (an estimate) | trip_noise_uv, ktc_uv |
-| pm | preamp in the autozero loop on the array, latch as load | pm_deg, ugf_hz, settle_taus, az_ron_ohm |
+| pm | preamp in the autozero loop on the array with the latch as load, and two clocks of clkgen with its phase loads | pm_deg, ugf_hz, p1e_high_ns, settle_taus, az_ron_ohm |
 | por, porsense | power-on reset alone, VDDA ramp in 10 us, 100 us and 1 ms; VDDL ramp | release_vdda_v, por_hyst_mv, sense_ok |
 | clkgen, latch, frontend, settle, xdown, lvlup | one block each | the block's own budget |
 | ratio | command: AC runs of the extracted sampler alone (signoff/sampler.toml) | ratio_err_mv, threshold_v, top_rail_ff, top_hyst_ff, top_ref_ff |
 | model, falsetrip | command: block runs, the real-number model in Icarus, and the fall deck (see Model) | vfall_model_v, agree_mv; false_resets |
 | logic, flow | command: the sequencer's bench and reset test; its OpenROAD flow (see Sequencer) | failures, reset_unknowns; setup_slack_ns, hold_slack_ns, route_violations |
+
+The pm bench counts settle_taus, the unity-gain time constants of the autozero loop, in the
+p1e high time of its own run of clkgen at the same corner, since no bench reads another's
+results. clkgen and its phase loads are written once, in benches/clkgen_loads.spice, for
+the clkgen and pm benches.
 
 `make crossings` runs each block's shortest bench once at the corners where the
 specification's ranges cross, from benches/crossings.toml, which includes the project's
