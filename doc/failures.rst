@@ -151,9 +151,10 @@ stops the run with the node and the time on stderr, and ngspice exits 1. On the 
 at tt (nominal and 8 samples) and at slow, schematic array, the guard clamped 237 to 529
 iterates and limited 18,000 to 34,000 a run, none of them on an accepted point. On clkgen,
 latch and pm, which converge without the guard, every figure agrees with stock ngspice
-within half of what halving or doubling reltol changes it, and pm is identical
-(tests/guard.test). The figures are not identical on clkgen and latch, because the guard's
-restarts send Newton along another path to the same point.
+within half of what halving or doubling reltol changes it, and pm's operating-point and AC
+figures are identical (tests/guard.test). The transient figures are not identical on
+clkgen, latch and pm's run of clkgen, because the guard's restarts send Newton along another
+path to the same point.
 
 Trunks coupling to the top plate through the shield slots
 ---------------------------------------------------------
@@ -189,6 +190,10 @@ constants there, with phase margin, gain, injection and trip noise still met at 
 corners and the four crossings, and the falling threshold at 1.0790 to 1.0795 V at the
 three corners. No row can hold this crossing, because a row's at can't set the passives,
 so it stays a case of make crossings.
+
+Counted in the p1e high time that clkgen gives at this crossing (394.1 ns) instead of
+400 ns, the same loop settles 9.04 time constants, the least margin of any corner or
+crossing.
 
 Latch decisions alternating near zero
 -------------------------------------
