@@ -42,8 +42,8 @@ switch -- $mode {
     }
 
     agreement {
-        # model and transistors on the fall bench's own rail, with the fall bench's window
-        # and step; a threshold outside the window leaves agree_mv unprinted
+        # model and transistors on the fall bench's own rail and run, with its window and step;
+        # a threshold outside the window leaves agree_mv unprinted
         set fall_window 7.6e-6
         set fall_step 0.00051
         set handle [open [file join $root benches fall.sp]]
@@ -54,7 +54,7 @@ switch -- $mode {
         }
         if {[catch {
             set model [icarus::decisions model_fall [string map {u e-6} $ramp]]
-            set deck [blocks::deck fall.sp {} [blocks::control fall "v(vcore) v(strobe) v(dec)" 57u]]
+            set deck [blocks::deck fall.sp {} ""]
             set transistors [bench::decisions [blocks::simulate fall $deck] v(strobe) v(dec) v(vcore)]
         } message]} {
             fail $message

@@ -33,8 +33,8 @@ proc blocks::figure {figures key} {
 }
 
 # a bench deck on this corner's models and netlist: its own models, parameters and the listed
-# cells give way to the header and netlist, its control block to the one given, and lines
-# whose first word is a key of replace to its value
+# cells give way to the header and netlist, its control block to the one given unless that is
+# empty, and lines whose first word is a key of replace to its value
 proc blocks::deck {file replace control} {
     variable cells
     set stdcells [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
@@ -50,6 +50,9 @@ proc blocks::deck {file replace control} {
         if {$first eq ".control"} { set in_control 1 }
         if {$in_control} {
             if {$first eq ".endc"} { set in_control 0 }
+            if {$control eq ""} {
+                lappend lines $line
+            }
             continue
         }
         if {[dict exists $replace $first]} {
@@ -76,7 +79,10 @@ proc blocks::deck {file replace control} {
             }
         }
     }
-    lappend lines $control .end
+    if {$control ne ""} {
+        lappend lines $control
+    }
+    lappend lines .end
     return [join $lines \n]
 }
 

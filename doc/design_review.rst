@@ -155,3 +155,13 @@ severity, the fix and the test or run that covers it.
      - model bench, every corner (row model_agreement); params bench, every corner (row
        vfall_model), which also catches the planted fault hyst_drive_inverted; tcltest
        cases compare-steps and rail-offset
+   * - M5
+     - p1e rises after p1 by the strobe delay, the lead and the gap, so the autozero window
+       is shorter than the 400 ns over which settle_taus was counted at the crossings
+       (387.9 ns hot at low supply, 394.1 ns fast with wcs passives).
+     - a wrong figure passes (margin)
+     - The clkgen bench prints the p1e high time, and the pm bench runs two clocks of its
+       own copy of clkgen with the clkgen bench's phase loads (benches/clkgen_loads.spice)
+       and counts settle_taus in the p1e high time it measures at the same corner.
+     - pm bench, every corner (row preamp_settling); make crossings (runs/crossings.txt),
+       where fast with wcs passives is the least at 9.04
