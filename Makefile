@@ -7,7 +7,7 @@ GUARD := $(abspath build/sim/osdi_guard.so)
 PYTHON_EXE ?= python3
 SAMPLER_GDS := build/gds/sampler.gds
 
-.PHONY: all seq guard layout plots rules function test tcltest signoff crossings flow falsetrip table clean
+.PHONY: all seq guard layout plots rules function test tcltest signoff crossings flow falsetrip table benchtime clean
 
 all: function
 
@@ -127,6 +127,10 @@ TABLE_ROWS ?= signoff/resaz.toml
 table:
 	@tclsh tcl/table.tcl $(TABLE_ROWS) build/signoff/resaz/spec/values.csv \
 	  signoff/sampler.toml build/signoff/sampler/spec/values.csv
+
+# runs, clocks and seconds of each bench of the last make signoff, from its run folders
+benchtime:
+	@tclsh tcl/benchtime.tcl build/signoff/resaz
 
 tcltest: guard layout
 	tclsh tests/all.tcl
