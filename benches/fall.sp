@@ -22,8 +22,8 @@ vunit unit 0 pulse(0 1 0.5u 5n 5n 495n 1u)
 bclk clk_src 0 v=v(unit)*v(vdda)
 rclk clk_src clk 1k
 
-* rail: 1.110 V, 5 mV a clock to 1.092 V, then 0.5 mV a clock to 1.068 V
-vcore core_src 0 pwl(0 1.110 4u 1.110 7.6u 1.092 55.6u 1.068 57u 1.068)
+* rail: 1.110 V, 5 mV a clock to 1.090 V, then 0.5 mV a clock to 1.070 V
+vcore core_src 0 pwl(0 1.110 3.6u 1.110 7.6u 1.090 47.6u 1.070 49u 1.070)
 rcore core_src vcore 1
 
 * hysteresis control held released, as the sequencer drives it from a standard cell
@@ -58,9 +58,23 @@ xw13 dec_l 0 cparasitic c=10f
 xw14 clk_l 0 cparasitic c=25f
 xw17 hyst 0 cparasitic c=10f
 
+.csparam tstop=49u
+.csparam logic_half={vddl/2}
+
+* the run ends one clock after the flop has taken the first low decision of the window, or runs
+* out the ramp without one. linearize would pad a stopped run out to tstop, so the raw file
+* holds the simulator's own time points
 .control
-tran 5n 57u
-linearize v(vcore) v(strobe) v(dec)
+stop when time > 7.6u when v(q) < $&logic_half
+tran 5n $&tstop
+let halted = time[length(time)-1]
+if halted < tstop
+  let ends = halted + 1u
+  delete all
+  stop when time > $&ends
+  resume
+end
+rusage time
 write fall.raw v(vcore) v(strobe) v(dec)
 .endc
 .end

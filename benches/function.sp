@@ -8,14 +8,15 @@ resaz whole circuit, rail falling through the threshold and back
 .include supplies.spice
 
 * rail through 1 ohm: 1.2 V, down to 1.04 V and back
-vcore core_src 0 pwl(0 1.2 24u 1.2 32u 1.04 36u 1.04 44u 1.2)
+vcore core_src 0 pwl(0 1.2 13u 1.2 21u 1.04 25u 1.04 33u 1.2)
 rcore core_src vcore 1
 
 xdut vdda vddl 0 clk vcore vref ibias rst_n resaz
 xload rst_buf rst_n vddl 0 sg13g2_buf_1
 
 .control
-tran 5n 54u
+tran 5n 43u
+rusage time
 linearize v(vcore) v(xdut.strobe) v(xdut.dec) v(rst_n) v(vddl)
 write function.raw v(vcore) v(xdut.strobe) v(xdut.dec) v(rst_n) v(vddl)
 .endc

@@ -1,5 +1,7 @@
 * supplies ramp together in {tramp}, then hold
-.param tramp=10u
+* a 0.35 us ramp releases RST_N at 10 us at every corner, and a 0.2 us one makes the guard
+* clamp an accepted point at the fast corner
+.param tramp=0.35u
 vdda vdda 0 pwl(0 0 {tramp} {vdd})
 vddl vddl 0 pwl(0 0 {tramp} {vddl})
 

@@ -14,9 +14,9 @@ xdut vdda vddl 0 clk vcore vref ibias rst_n resaz
 xload rst_buf rst_n vddl 0 sg13g2_buf_1
 
 * the bias source and its 50 Mohm come from VDDA too, so their current counts
-.tran 5n 30u
-.meas tran released find v(rst_n) at=23.9u
-.meas tran ia avg i(vdda) from=24u to=30u
-.meas tran il avg i(vddl) from=24u to=30u
+.tran 5n 19u
+.meas tran released find v(rst_n) at=12.9u
+.meas tran ia avg i(vdda) from=13u to=19u
+.meas tran il avg i(vddl) from=13u to=19u
 .meas tran idd_ua param='-(ia+il)*1e6'
 .end

@@ -148,23 +148,30 @@ Every bench is a plain ngspice deck in benches/, and the figures that a deck can
 itself come from its Tcl post script. Supplies come from {vdd} and {vddl}, VCORE is driven
 through 1 ohm, VREF is 0.600 V through 1 kohm, IBIAS is 1 uA fed from VDDA with 50 Mohm in
 parallel, CLK swings from 0 to VDDA with 5 ns edges through 1 kohm, and RST_N loads an
-sg13g2_buf_1 input. In the whole-circuit benches the supplies ramp up in 10 us, and VREF
-and IBIAS rise with VDDA and are held from VDDA = 1.2 V on, as a bandgap holds them.
+sg13g2_buf_1 input. In the function, hyst, step and supply benches the supplies ramp up in
+0.35 us, and VREF and IBIAS rise with VDDA and are held from VDDA = 1.2 V on, as a bandgap
+holds them. RST_N is then released at 10 us at every corner, and the rail's stimulus starts at
+13 us, three clocks later. A 1 us ramp releases it at 11 us, and a 0.2 us ramp makes the
+guard clamp an accepted point at the fast corner. The powerup and powerlate benches ramp
+their supplies as the table gives.
 
 Thresholds are read at the strobe of the first decision of the new sign, and a threshold
 counts only if the strobe before it gave the other decision within 0.5 mV of rail. The rail
 ramps at 0.5 mV a clock through windows that start at least four clocks outside the
-allowed range, and at 5 mV a clock between them.
+allowed range, and at up to 5 mV a clock between them. The fall run ends one clock after the
+sequencer's flop has taken the first low decision of its window, and the hyst run ends when
+RST_N is released in the rising window (ngspice's stop). A run in which that never happens
+runs out its ramp and fails.
 
 | bench | circuit | figures |
 |---|---|---|
-| function | whole circuit, rail 1.2 V down to 1.04 V and back | ok, and a table of every decision and RST_N |
-| fall | analog chain and crossings, hysteresis released, window 1.090 to 1.070 V | vfall_v |
-| hyst | whole circuit, windows 1.090 to 1.070 V and 1.080 to 1.110 V | vfall_v, vrise_v, hyst_mv, rst_fall_v, rst_rise_v |
-| step | whole circuit, rail from 1.2 to 1.0 V in 1 us | delay_us |
+| function | whole circuit, rail 1.2 V down to 1.04 V from 13 us and back | ok, and a table of every decision and RST_N |
+| fall | analog chain and crossings, hysteresis released, window 1.090 to 1.070 V from 7.6 us | vfall_v |
+| hyst | whole circuit, windows 1.090 to 1.071 V from 17 us and 1.080 to 1.110 V from 57 us | vfall_v, vrise_v, hyst_mv, rst_fall_v, rst_rise_v |
+| step | whole circuit, rail from 1.2 to 1.0 V in 1 us at 13.2 us | delay_us |
 | powerup | whole circuit, VDDA, VDDL and VCORE ramp together in 10 us and 100 us | release_rail_v |
 | powerlate | whole circuit, VDDL and a 1.088 V rail first, VDDA 20 us later | late_rst_max_v |
-| supply | whole circuit, six whole clocks with reset released | idd_ua |
+| supply | whole circuit, six whole clocks from 13 us with reset released | idd_ua |
 | noise | command: .noise of the preamp plus the computed kT/C of the array (an estimate) | trip_noise_uv, ktc_uv |
 | pm | preamp in the autozero loop on the array, latch as load | pm_deg, ugf_hz, settle_taus, az_ron_ohm |
 | por, porsense | power-on reset alone, VDDA ramp in 10 us, 100 us and 1 ms; VDDL ramp | release_vdda_v, por_hyst_mv, sense_ok |
