@@ -47,8 +47,10 @@ proc icarus::decisions {name points} {
             lappend decisions [list $time $rail $decision]
         }
     }
-    if {[llength $decisions] < 50} {
-        error "the model made [llength $decisions] decisions on the rail of $name"
+    # one strobe a microsecond from 0.5 us to the rail's last point
+    set strobes [expr {int(floor(([lindex $points end-1] - 0.5e-6) / 1e-6 + 1e-6)) + 1}]
+    if {[llength $decisions] != $strobes} {
+        error "the model made [llength $decisions] decisions on the rail of $name, not $strobes"
     }
     return $decisions
 }
