@@ -155,6 +155,40 @@ severity, the fix and the test or run that covers it.
      - model bench, every corner (row model_agreement); params bench, every corner (row
        vfall_model), which also catches the planted fault hyst_drive_inverted; tcltest
        cases compare-steps and rail-offset
+   * - M2
+     - CI took 51 minutes with only the sampler drawn: 447 whole-circuit clocks a corner at
+       about 10 s, 513 analog-chain clocks a corner, the model and false-trip benches
+       repeating the chain, and the model fault rerunning the model bench with its fall
+       deck at three corners.
+     - CI time at risk
+     - The function, hyst, step and supply benches power up in 0.35 us, which releases
+       RST_N at 10 us at every corner, and start their stimulus at 13 us instead of 24 us.
+       The hyst run ends when RST_N is released in its rising window and the fall run one
+       clock after the first low decision of its window, with the windows and the 0.5 mV
+       slope unchanged. The model's parameters, vfall_model and the model fault come from
+       the params bench, which makes only block runs, and the model bench alone runs the
+       fall deck.
+     - README's table of runs, clocks and seconds for each bench (make benchtime), from
+       the clean-clone CI run
+   * - M3
+     - In the latch, in carries about 100 fF and vaz 218 fF, so equal crossings of a moving
+       net do not cancel, and 0.1 fF from a 3.3 V net leaves 1.8 mV between them, more than
+       the latch's 1 mV decision row.
+     - a good latch fails its own rows
+     - Not yet built: the latch is still a schematic. When it is drawn, no net that moves
+       between the fall of p1e and the decision crosses in or vaz except over a VSS strip,
+       and sample and p1eb reach the switch and its dummy as an adjacent pair.
+     - not yet covered; planned as signoff/latch.toml with 1 mV of either sign, and row
+       latch_pedestal on the extracted latch
+   * - M4
+     - Nothing measures the 0.1 fF budget of clock coupling onto top. The 1.0 mV injection
+       row admits 0.36 to 0.55 fF from a clock net, and inside the sampler c(hs) less c(hc)
+       moves the falling threshold and the hysteresis by 2.4 mV per fF.
+     - a wrong figure passes
+     - Not yet built: the preamp is still a schematic. When it is drawn, its injection bench
+       prints each clock net's charge on top referred to the rail and a row holds their sum
+       within 0.24 mV, and the ratio bench prints the same for p1, p2, hs and hc.
+     - not yet covered
    * - M5
      - p1e rises after p1 by the strobe delay, the lead and the gap, so the autozero window
        is shorter than the 400 ns over which settle_taus was counted at the crossings
