@@ -190,7 +190,7 @@ specification's ranges cross, from benches/crossings.toml, which includes the pr
 configuration and adds the corners (ss at -40 C with VDDA 3.63 V and VDDL 1.08 V; ff at
 125 C with VDDA 2.97 V and VDDL 1.08 V; ss MOS with bcs passives; ff MOS with wcs passives),
 and writes runs/crossings.txt. Slow and cold at VDDA 2.97 V is the locked slow corner. CI
-does not run it. Its last record, of commit ed4a75f on the extracted array, met every row
+does not run it. Its last record, of commit 65df8bb on the extracted array, met every row
 of those benches.
 
 Four planted faults, each a patch in tests/faults/ that `signoff run` applies to a copy,
