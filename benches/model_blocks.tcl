@@ -132,7 +132,6 @@ proc blocks::latch {} {
         [blocks::control latch "v(strobe) v(dec) v(in) v(x1.vaz)" $stop]]
     set vectors [blocks::simulate latch $deck]
 
-    set vdd [bench::setting SIGNOFF_VDD]
     set times [raw::vector $vectors time]
     set lowest_high {}
     set highest_low {}

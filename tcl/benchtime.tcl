@@ -4,12 +4,14 @@ source [file join [file dirname [file normalize [info script]]] raw.tcl]
 
 namespace eval benchtime {}
 
-# a run folder holds the command line that signoff wrote as it started the run, and the log
-# that the run left when it ended
+# a run folder holds the deck or command that signoff ran, the command line that it wrote as
+# it started the run, and the log that the run left when it ended. a fault's folder holds a
+# whole signoff run of the patched copy, whose bench runs lie further down.
 proc benchtime::run_folders {top} {
     set found {}
     foreach entry [lsort [glob -nocomplain -directory $top -type d *]] {
-        if {[llength [glob -nocomplain -directory $entry run.log.cmd command.log.cmd]] > 0} {
+        set deck [expr {[file exists [file join $entry run.sp]] && [file exists [file join $entry run.log.cmd]]}]
+        if {$deck || [file exists [file join $entry command.log.cmd]]} {
             lappend found $entry
         } else {
             lappend found {*}[benchtime::run_folders $entry]
@@ -19,7 +21,8 @@ proc benchtime::run_folders {top} {
 }
 
 # simulated time of a deck run in seconds: the last point of its raw file where it wrote one,
-# since a run may stop early, or else the stop time of its transient
+# since a run may stop early, or else the stop time of its transient. a stop time that is an
+# expression of the deck's parameters gives none.
 proc benchtime::simulated {folder} {
     set raws [glob -nocomplain -directory $folder *.raw]
     if {[llength $raws] == 1} {
@@ -28,7 +31,10 @@ proc benchtime::simulated {folder} {
     set handle [open [file join $folder run.sp]]
     set text [read $handle]
     close $handle
-    if {![regexp -line -nocase {^\s*\.?tran\s+\S+\s+([0-9.eE+-]+)(u|n)?s?\s*$} $text -> value unit]} {
+    if {[regexp -line -nocase {^\s*\.?tran\s+\S+\s+\{} $text]} {
+        return ""
+    }
+    if {![regexp -line -nocase {^\s*\.?tran\s+\S+\s+([0-9.eE+-]+)(u|n)?s?(\s|$)} $text -> value unit]} {
         error "no transient stop time in $folder/run.sp"
     }
     return [expr {$value * ($unit eq "u" ? 1e-6 : $unit eq "n" ? 1e-9 : 1.0)}]
@@ -51,7 +57,13 @@ proc benchtime::runs {top} {
             error "run $folder has no log"
         }
         set bench [file join {*}[lrange [file split [file dirname $folder]] [llength [file split $top]] end]]
-        set clocks [expr {$command ? "" : round([benchtime::simulated $folder] / 1e-6)}]
+        set clocks ""
+        if {!$command} {
+            set simulated [benchtime::simulated $folder]
+            if {$simulated ne ""} {
+                set clocks [expr {round($simulated / 1e-6)}]
+            }
+        }
         lappend runs [list $bench [expr {[file mtime $log] - $start}] $clocks]
     }
     if {[llength $runs] == 0} {
