@@ -134,7 +134,7 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from one run of the project's CI (``make test``) on a clean clone
-of commit 8fd7533, at the typical (tt, 3.3 V, 27 C), slow (ss, 2.97 V, -40 C, wcs passives)
+of commit 5055942, at the typical (tt, 3.3 V, 27 C), slow (ss, 2.97 V, -40 C, wcs passives)
 and fast (ff, 3.63 V, 125 C, bcs passives) corners. The source column says what was
 simulated: the extracted sampler layout (capacitance only) with the other blocks as
 schematics, the schematics alone, or the real-number model, and names the bench. A value is
@@ -211,12 +211,12 @@ the range over the three corners, or the one corner at which its row is held.
      - extracted sampler, schematic blocks (ratio)
    * - model's falling threshold
      - 1.072 to 1.088
-     - 1.0795 to 1.0798
+     - 1.0794 to 1.0797
      - V
-     - model (model)
+     - model, parameters from block runs (params)
    * - model against transistors
      - at most 2
-     - 0.0012
+     - 0.0016
      - mV
      - model and extracted sampler, schematic blocks (model)
 
@@ -299,7 +299,7 @@ of commit 36424a5, and each names its run, corner and netlist beneath it.
 
 The falling threshold is set by the extracted array's charge ratio, 126/70 of VREF within
 0.0023 mV at the rail, less a residual offset of the autozeroed preamp and latch of
-0.24 to 0.50 mV. Mismatch (8 fixed-seed samples at each corner) spreads it over
+0.29 to 0.59 mV. Mismatch (8 fixed-seed samples at each corner) spreads it over
 1.0775 to 1.0800 V.
 
 .. image:: trip_noise.png
@@ -314,7 +314,11 @@ model/resaz_model.sv decides at each strobe by
    dec = G ((C_R VCORE - C_F VREF)/C_T + (C_R/C_T) (V_res + V_n)) + V_latch > 0
 
 and runs the real sequencer. Its parameters come from block runs at the same corner, made
-by the model bench in the same CI run, on the extracted array.
+by the params and model benches in the same CI run, on the extracted array. The residual
+offset comes from a clocked run of clkgen, array, preamp and latch on a rail held at the
+threshold of the AC ratios and 2 mV either side, as the top plate's change over the compare
+phase referred to the rail by the slope of the same run. No parameter is taken from the fall
+deck, which only the agreement run simulates.
 
 .. list-table::
    :header-rows: 1
@@ -346,20 +350,24 @@ by the model bench in the same CI run, on the extracted array.
      - 81.0
    * - latch offset V_latch (mV at its input)
      - -0.009
-     - -0.043
-     - -0.011
+     - -0.042
+     - -0.009
+   * - clocked rail-to-top ratio of the residual run
+     - 0.1110
+     - 0.1110
+     - 0.1277
    * - residual offset V_res (mV at the rail)
-     - 0.357
-     - 0.245
-     - 0.503
+     - 0.423
+     - 0.288
+     - 0.588
    * - trip noise (uV rms at the rail, corner temperature)
      - 190.8
      - 157.7
      - 239.1
    * - model's threshold (V)
-     - 1.07965
-     - 1.07976
-     - 1.07950
+     - 1.07958
+     - 1.07972
+     - 1.07942
    * - transistors on the fall ramp (V)
      - 1.07955
      - 1.07955

@@ -28,16 +28,15 @@ current from the rail.
 
 Every figure in this table comes from one run of `.ci/run` (`make test`: `signoff run
 signoff/resaz.toml` and `signoff run signoff/sampler.toml`) on a clean clone of commit
-8fd7533 with an empty HOME, on 8 cores. Both configurations ended in SIGNOFF PASS, and CI
-took 3056 s. An earlier run, of commit 36424a5, gave the same figures in 3240 s. The
+5055942 with an empty HOME, on 8 cores. Both configurations ended in SIGNOFF PASS. The
 sampler is simulated from its extracted layout (capacitance only) in every bench that holds
-it, and every other block from its schematic, with transistors and
-estimated wire loads. model_agreement compares the real-number model with those
-transistors, and the logic and flow rows judge the sequencer's RTL and its routed layout.
-The mismatch row has 8 fixed-seed samples at each corner. The table is the specification's
-rows as `make table TABLE_ROWS=signoff/resaz.limits.toml` prints them from that run (worst
-of corners by tcl/measure.tcl, and the span at each corner), with the extracted sampler's
-ratio row of signoff/sampler.toml.
+it, and every other block from its schematic, with transistors and estimated wire loads.
+model_agreement compares the real-number model, whose parameters come from block runs alone,
+with those transistors, and the logic and flow rows judge the sequencer's RTL and its routed
+layout. The mismatch row has 8 fixed-seed samples at each corner. The table is the
+specification's rows as `make table TABLE_ROWS=signoff/resaz.limits.toml` prints them from
+that run (worst of corners by tcl/measure.tcl, and the span at each corner), with the
+extracted sampler's ratio row of signoff/sampler.toml.
 
 | row | limit | worst | at | tt | slow | fast |
 |---|---|---|---|---|---|---|
@@ -45,14 +44,14 @@ ratio row of signoff/sampler.toml.
 | function | at least 1 | 1 | tt | 1 | 1 | 1 |
 | fall_threshold (V) | 1.072 to 1.088 | 1.079 | fast | 1.0795 | 1.0795 | 1.079 |
 | fall_threshold_mismatch (V) | 1.072 to 1.088 | 1.0775 | fast sample 4 | 1.0785 to 1.08 | 1.0785 to 1.08 | 1.0775 to 1.0795 |
-| hysteresis (mV) | 10 to 20 | 16.502 | tt | 16.502 | 16.002 | 16.502 |
+| hysteresis (mV) | 10 to 20 | 16.503 | tt | 16.503 | 16.003 | 16.503 |
 | trip_noise (uV rms) | at most 300 | 239.1 | fast temp=125 | 224.8 | 212.9 | 239.1 |
 | reset_delay (us) | at most 5 | 2.8043 | slow | 2.804 | 2.8043 | 2.8038 |
 | powerup_hold (V) | at least 1.0957 | 1.188 | tt tramp=100u | 1.188 to 1.2 | 1.188 to 1.2 | 1.188 to 1.2 |
 | preamp_pm (deg) | at least 60 | 88.336 | tt | 88.336 | 88.796 | 88.821 |
 | supply_current (uA) | at most 60 | 22.894 | tt | 22.894 |  |  |
 | por_startup (V) | at most 2.97 | 2.767 | fast tramp=10u | 2.5146 to 2.6987 | 2.4981 to 2.6547 | 2.54 to 2.767 |
-| model_agreement (mV) | at most 2 | 0.0012 | tt | 0.0012 | 0.0012 | 0.0012 |
+| model_agreement (mV) | at most 2 | 0.0016 | tt | 0.0016 | 0.0016 | 0.0016 |
 | logic_bench | at most 0 | 0 | tt | 0 |  |  |
 | logic_reset | at most 0 | 0 | tt | 0 |  |  |
 | flow_setup_slack (ns) | at least 0 | 19.356 | tt | 19.356 |  |  |
@@ -63,22 +62,58 @@ ratio row of signoff/sampler.toml.
 | ratio_error (mV) | -1.0 to 1.0 | 0.0023 | fast | 0.002 | 0.0018 | 0.0023 |
 
 The logic and flow rows run once, with no corner: the flow times its own slow and fast
-libraries. The model's own falling threshold (row vfall_model) is 1.0795 to 1.0798 V, and on
-the fall bench's ramp model and transistors turn at the same 0.5 mV step at every corner,
-so agree_mv is only the difference of the two readings of that step. With RST_N read
-instead of the decision, the thresholds lag by the counts (rst_fall_v 1.0785 to 1.0790 V,
-rst_rise_v 1.0995 V). The project's own rows are all met in the same run and are listed in
-signoff/resaz.toml; `make table` prints them all. All four planted faults were caught, and
-the sampler passed DRC, LVS and extraction. The pending list is empty.
+libraries. The model's own falling threshold (row vfall_model, params bench) is 1.0794 to
+1.0797 V, against 1.0790 to 1.0795 V for the transistors on the fall bench, and on the fall
+bench's ramp model and transistors turn at the same 0.5 mV step at every corner, so agree_mv
+is the difference of the two readings of that step. With RST_N read instead of the decision,
+the thresholds lag by the counts (rst_fall_v 1.0785 to 1.0790 V, rst_rise_v 1.0995 V). The
+project's own rows are all met in the same run and are listed in signoff/resaz.toml; `make
+table` prints them all. All four planted faults were caught, and the sampler passed DRC, LVS
+and extraction. The pending list is empty.
 
-CI took 3056 s (51 minutes), 21 minutes over the 30 minutes aimed at. The spec rows took
-2313 s and the three faults 671 s, almost all of it the model bench rerun at the three
-corners for the model fault. Within the spec rows, the hyst bench (131 clocks) and the
-power-up bench with a 100 us ramp take about 20 minutes each on the whole circuit, and the
-model and falsetrip benches repeat their block runs (about 7 and 4 minutes a corner). A
-whole-circuit clock takes about 10 s of CPU on one thread at typical, and the analog chain
-about 3 s. The tcltest suite, with the guard's comparison against stock ngspice, takes
-about a minute.
+### Bench time
+
+The runs of that CI run, as `make benchtime` reads them from its run folders: the number of
+runs of each bench over the corners, samples and ramps, the clocks (microseconds simulated)
+of one run, the seconds of all its runs together, each on one thread, and the seconds a clock.
+Command benches (block runs, Icarus, the flow) and decks whose stop time is an expression of
+their ramp give no clocks. A fault's runs are those of its rerun on the patched copy.
+
+| bench | runs | clocks a run | seconds | seconds a clock |
+|---|---|---|---|---|
+| fault az_dummy_phase (frontend) | 3 | 4 | 7 | 0.6 |
+| fault hyst_drive_inverted (params) | 3 |  | 367 |  |
+| fault hyst_equals_rst_n (logic) | 1 |  | 2 |  |
+| clkgen | 3 | 6 | 47 | 2.6 |
+| fall | 27 | 29 to 34 | 2744 | 3.3 |
+| falsetrip | 3 |  | 165 |  |
+| flow | 1 |  | 52 |  |
+| frontend | 3 | 4 | 5 | 0.4 |
+| function | 3 | 43 | 1253 | 9.7 |
+| hyst | 3 | 96 | 2903 | 10.1 |
+| latch | 4 | 4 | 56 | 3.5 |
+| logic | 1 |  | 1 |  |
+| lvlup | 4 | 2 | 4 | 0.5 |
+| model | 3 |  | 483 |  |
+| noise | 3 |  | 1 |  |
+| params | 3 |  | 155 |  |
+| pm | 3 | 2 | 37 | 6.2 |
+| por | 12 |  | 20 |  |
+| porsense | 4 |  | 7 |  |
+| powerlate | 3 | 50 | 868 | 5.8 |
+| powerup | 6 | 30 to 120 | 3505 | 7.8 |
+| settle | 3 | 2 | 2 | 0.3 |
+| step | 3 | 21 | 641 | 10.2 |
+| supply | 1 | 19 | 190 | 10.0 |
+| xdown | 3 | 1 | 4 | 1.3 |
+
+CI took 2089 s. Of that, signoff reports 1768 s for the spec rows and 238 s for the faults;
+the rest went to the tcltest suite, the layout rule measurement and the sampler's
+configuration. The runs add up to 13,519 s on one thread each, so on 8 cores the spec rows
+are set by that sum and by the three power-up runs with the 100 us ramp (120 clocks, 863 to
+896 s each), which start 9 to 14 minutes in, once the runs of the rows before them have been
+handed out, and end together with the spec rows. A whole-circuit clock costs about 10 s at
+the three corners and an analog-chain clock about 3.3 s.
 
 Stock ngspice 45 stops every whole-chain transient with "timestep too small". Every
 simulation therefore runs with sim/osdi_guard.c preloaded, which mends how ngspice retries a
@@ -285,6 +320,7 @@ Other targets, whose results are recorded or read by hand:
 | `make flow` | the sequencer through OpenROAD-flow-scripts, into build/flow/seq |
 | `make plots` | runs the fall, noise and power-up benches at tt and draws the datasheet's plots; PLOT_VALUES names the values.csv of a `signoff run` for the corners plot |
 | `make table` | the results table of the last `make signoff`; TABLE_ROWS=signoff/resaz.limits.toml gives the specification's rows alone |
+| `make benchtime` | runs, clocks and seconds of each bench of the last `make signoff`, from its run folders |
 
 `signoff` is the project's sign-off command and a tool that the project needs; it is installed
 on the machine, not in this repository. Its last line is the verdict, and only SIGNOFF PASS
