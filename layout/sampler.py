@@ -2,7 +2,7 @@ import os
 import re
 import sys
 
-import klayout.db as db
+from common import Drawing, fail, load_kit
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 NETLIST = os.path.join(ROOT, "cells", "sampler.spice")
@@ -32,23 +32,6 @@ SWITCH_Y = -10.5
 SWITCH_PITCH = 3.0
 MAX_SWITCH_WIDTH = 2.3
 GATE_BUS = {"p1": (-1.8, -1.4), "p2": (-2.6, -2.2), "hs": (-1.8, -1.4), "hc": (-2.6, -2.2)}
-
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "ThickGateOx": (44, 0),
-    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
-    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
-    "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
-}
-CUTS = {
-    "Via1": ("Metal1", "Metal2", 0.19, 0.29), "Via2": ("Metal2", "Metal3", 0.19, 0.29),
-    "Via3": ("Metal3", "Metal4", 0.19, 0.29), "Via4": ("Metal4", "Metal5", 0.19, 0.29),
-    "TopVia1": ("Metal5", "TopMetal1", 0.42, 0.42), "TopVia2": ("TopMetal1", "TopMetal2", 0.9, 1.06),
-}
-
-
-def fail(message):
-    sys.exit("layout/sampler.py: " + message)
-
 
 def microns(text):
     match = re.fullmatch(r"([0-9.]+)u", text)
@@ -119,91 +102,12 @@ def read_netlist(path):
     return grid, switches
 
 
-def load_kit():
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        fail("PDK_ROOT is not set")
-    klayout = os.path.join(pdk, "ihp-sg13g2", "libs.tech", "klayout")
-    os.environ.setdefault("KLAYOUT_PATH", klayout)
-    sys.path.append(os.path.join(klayout, "python"))
-    sys.path.append(os.path.join(klayout, "python", "pycell4klayout-api", "source", "python"))
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
-    if db.Library.library_by_name("SG13_dev") is None:
-        fail("the kit's PCell library SG13_dev did not load")
-
-
-class Drawing:
-    def __init__(self):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.layout.technology_name = "sg13g2"
-        self.top = self.layout.create_cell("sampler")
-        self.index = {name: self.layout.layer(*number) for name, number in LAYERS.items()}
-
-    def rect(self, layer, x1, y1, x2, y2):
-        box = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-        self.top.shapes(self.index[layer]).insert(box)
-
-    def cuts(self, cut, x1, y1, x2, y2, margin):
-        size, space = CUTS[cut][2], CUTS[cut][3]
-        pitch = size + space
-        columns = max(1, int((x2 - x1 - 2 * margin + space) // pitch))
-        rows = max(1, int((y2 - y1 - 2 * margin + space) // pitch))
-        left = (x1 + x2 - columns * pitch + space) / 2
-        bottom = (y1 + y2 - rows * pitch + space) / 2
-        for i in range(columns):
-            for j in range(rows):
-                x = round((left + i * pitch) / 0.005) * 0.005
-                y = round((bottom + j * pitch) / 0.005) * 0.005
-                self.rect(cut, x, y, x + size, y + size)
-
-    def via(self, cut, x, y):
-        half = CUTS[cut][2] / 2
-        self.rect(cut, x - half, y - half, x + half, y + half)
-
-    def stack(self, first, last, x1, y1, x2, y2):
-        order = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
-        for metal in order[order.index(first):order.index(last) + 1]:
-            self.rect(metal, x1, y1, x2, y2)
-        for cut in ("Via1", "Via2", "Via3", "Via4"):
-            lower, upper = CUTS[cut][0], CUTS[cut][1]
-            if order.index(lower) >= order.index(first) and order.index(upper) <= order.index(last):
-                self.cuts(cut, x1, y1, x2, y2, 0.1)
-
-    def contacts(self, x1, y1, x2, y2):
-        size, pitch = 0.16, 0.5
-        count = max(1, int((max(x2 - x1, y2 - y1) - 0.3) // pitch))
-        horizontal = x2 - x1 >= y2 - y1
-        for i in range(count):
-            if horizontal:
-                x = x1 + (x2 - x1 - (count - 1) * pitch) / 2 + i * pitch - size / 2
-                y = (y1 + y2 - size) / 2
-            else:
-                x = (x1 + x2 - size) / 2
-                y = y1 + (y2 - y1 - (count - 1) * pitch) / 2 + i * pitch - size / 2
-            x = round(x / 0.005) * 0.005
-            y = round(y / 0.005) * 0.005
-            self.rect("Cont", x, y, x + size, y + size)
-
-    def port(self, name, metal, x1, y1, x2, y2):
-        number = LAYERS[metal][0]
-        self.rect(metal, x1, y1, x2, y2)
-        self.top.shapes(self.layout.layer(number, 2)).insert(db.DBox(x1, y1, x2, y2))
-        text = db.DText(name, db.DTrans(db.DVector((x1 + x2) / 2, (y1 + y2) / 2)))
-        self.top.shapes(self.layout.layer(number, 25)).insert(text)
-
-    def place(self, cell, x, y):
-        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y))))
-
-
 def origin(row, column):
     return column * PITCH, (FRAME - 1 - row) * PITCH
 
 
 def draw_array(drawing, grid):
-    unit = drawing.layout.create_cell("cmim", "SG13_dev", {"w": f"{UNIT}u", "l": f"{UNIT}u"})
-    if unit is None:
-        fail("the kit has no cmim PCell")
+    unit = drawing.device("cmim", w=f"{UNIT}u", l=f"{UNIT}u")
     last = FRAME - 1
     low, high = -PITCH + STRIP[0], (FRAME - 1) * PITCH + STRIP[1]
 
@@ -317,16 +221,10 @@ def switch_origin(position):
 
 
 def draw_switches(drawing, switches, hyst_trunk):
-    cells = {}
     for name in SWITCHES:
         sizes = switches[name]
-        key = (sizes["w"], sizes["l"])
-        if key not in cells:
-            cell = drawing.layout.create_cell("nmosHV", "SG13_dev", {"w": sizes["w"], "l": sizes["l"], "ng": "1"})
-            if cell is None:
-                fail("the kit has no nmosHV PCell")
-            cells[key] = cell
-        drawing.place(cells[key], *switch_origin(SWITCHES.index(name)))
+        cell = drawing.device("nmosHV", w=sizes["w"], l=sizes["l"], ng="1")
+        drawing.place(cell, *switch_origin(SWITCHES.index(name)))
 
     gate_of = {"xsw_ref_vref": "p1", "xsw_ref_vss": "p2", "xsw_rail_vss": "p1", "xsw_rail_vcore": "p2",
                "xsw_hyst_vss": "hs", "xsw_hyst_vcore": "hc"}
@@ -416,20 +314,7 @@ def draw_switches(drawing, switches, hyst_trunk):
 
     # substrate tie ring, tied to the vss bar on the left
     width = 0.5
-    sides = [
-        (ring[0], ring[1], ring[2], ring[1] + width), (ring[0], ring[3] - width, ring[2], ring[3]),
-        (ring[0], ring[1], ring[0] + width, ring[3]), (ring[2] - width, ring[1], ring[2], ring[3]),
-    ]
-    for x1, y1, x2, y2 in sides:
-        drawing.rect("Activ", x1, y1, x2, y2)
-        drawing.rect("Metal1", x1, y1, x2, y2)
-        drawing.rect("pSD", x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)
-    for x1, y1, x2, y2 in sides:
-        horizontal = x2 - x1 > y2 - y1
-        if horizontal:
-            drawing.contacts(x1 + width, y1, x2 - width, y2)
-        else:
-            drawing.contacts(x1, y1 + width, x2, y2 - width)
+    drawing.ring("ptap", *ring, width)
     drawing.rect("Metal1", -4.0, ring[1], ring[0], ring[1] + width)
     drawing.stack("Metal1", "Metal5", -4.0, SWITCH_Y - 5.5, -2.0, SWITCH_Y - 3.5)
 
@@ -439,18 +324,11 @@ def main():
     output = sys.argv[2] if len(sys.argv) > 2 else OUTPUT
     grid, switches = read_netlist(netlist)
     load_kit()
-    drawing = Drawing()
+    drawing = Drawing("sampler")
     draw_array(drawing, grid)
     hyst_trunk = draw_trunks(drawing, grid)
     draw_switches(drawing, switches, hyst_trunk)
-
-    os.makedirs(os.path.dirname(os.path.abspath(output)), exist_ok=True)
-    options = db.SaveLayoutOptions()
-    options.write_context_info = False
-    options.gds2_write_timestamps = False
-    drawing.layout.write(output, options)
-    box = drawing.top.dbbox()
-    print(f"{output}: {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.0f} um2")
+    drawing.write(output)
 
 
 if __name__ == "__main__":
