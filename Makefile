@@ -6,6 +6,8 @@ JOBS ?= 3
 GUARD := $(abspath build/sim/osdi_guard.so)
 PYTHON_EXE ?= python3
 SAMPLER_GDS := build/gds/sampler.gds
+DRAWN := sampler preamp latch
+GDS := $(DRAWN:%=build/gds/%.gds)
 
 .PHONY: all seq guard layout plots rules function test tcltest signoff crossings flow falsetrip table benchtime clean
 
@@ -34,10 +36,13 @@ seq: build/seq/seq.spice
 cells/sampler.spice: cells/sampler.tcl
 	tclsh $<
 
-$(SAMPLER_GDS): layout/sampler.py cells/sampler.spice
+$(SAMPLER_GDS): layout/sampler.py layout/common.py cells/sampler.spice
 	$(PYTHON_EXE) layout/sampler.py cells/sampler.spice $@
 
-layout: $(SAMPLER_GDS)
+build/gds/preamp.gds build/gds/latch.gds: build/gds/%.gds: layout/%.py layout/common.py cells/%.spice
+	$(PYTHON_EXE) layout/$*.py $@
+
+layout: $(GDS)
 
 doc/sampler_layout.png: layout/png.py $(SAMPLER_GDS)
 	$(PYTHON_EXE) layout/png.py $(SAMPLER_GDS) $@

@@ -132,32 +132,15 @@ proc blocks::latch {} {
         [blocks::control latch "v(strobe) v(dec) v(in) v(x1.vaz)" $stop]]
     set vectors [blocks::simulate latch $deck]
 
-    set times [raw::vector $vectors time]
-    set lowest_high {}
-    set highest_low {}
-    set decisions {}
-    foreach decision [lrange [bench::decisions $vectors v(strobe) v(dec) v(in)] 1 $clocks] {
-        lassign $decision edge - high
-        set before [expr {$edge - 1e-9}]
-        set difference [expr {[measure::value_at $times [raw::vector $vectors v(x1.vaz)] $before] \
-            - [measure::value_at $times [raw::vector $vectors v(in)] $before]}]
-        lappend decisions $high
-        if {$high && ($lowest_high eq "" || $difference < $lowest_high)} {
-            set lowest_high $difference
-        }
-        if {!$high && ($highest_low eq "" || $difference > $highest_low)} {
-            set highest_low $difference
-        }
-    }
+    set decisions [lrange [bench::latch_decisions $vectors] 1 $clocks]
     if {[llength $decisions] != $clocks} {
         error "latch run gave [llength $decisions] decisions, not $clocks"
     }
-    if {$lowest_high eq "" || $highest_low eq "" || [lindex $decisions 0] != 1 || [lindex $decisions end] != 0} {
+    if {[lindex $decisions 0 2] != 1 || [lindex $decisions end 2] != 0} {
         error "latch decisions do not turn from high to low within 1 mV"
     }
-    return [dict create \
-        LatchOffset [expr {-($lowest_high + $highest_low) / 2.0}] \
-        latch_band [expr {max(0.0, $highest_low - $lowest_high)}]]
+    lassign [measure::turn_band $decisions] middle width
+    return [dict create LatchOffset [expr {-$middle}] latch_band $width]
 }
 
 # clkgen, the array, the preamp and the latch on a rail held at a centre, then 2 mV above and

@@ -15,8 +15,9 @@ set vdd $env(SIGNOFF_VDD)
 set vref 0.6
 set ideal [expr {126.0 / 70.0 * $vref}]
 
-# coupling from top to each bottom-plate group outside the units, summed from the netlist's
-# plain capacitors. the units are cap_cmim instances and are not counted.
+# coupling from top to each bottom-plate group outside the units and to each switch drive,
+# summed from the netlist's plain capacitors. the units are cap_cmim instances and are not
+# counted.
 proc coupling {netlist} {
     set handle [open $netlist]
     set text [read $handle]
@@ -24,7 +25,7 @@ proc coupling {netlist} {
     set text [string map {"\n+" " "} $text]
 
     set seen {}
-    set total {bottom_rail 0.0 bottom_hyst 0.0 bottom_ref 0.0}
+    set total {bottom_rail 0.0 bottom_hyst 0.0 bottom_ref 0.0 p1 0.0 p2 0.0 hs 0.0 hc 0.0}
     foreach line [split $text \n] {
         set fields [regexp -all -inline {\S+} [string tolower $line]]
         if {[llength $fields] < 3 || [string index [lindex $fields 0] 0] in {* .}} {
@@ -117,6 +118,23 @@ puts [format "reference_gain = %.6f" $reference_gain]
 puts [format "threshold_v = %.6f" $threshold]
 puts [format "ratio_err_mv = %.4f" [expr {1e3 * ($threshold - $ideal)}]]
 
-dict for {group value} [coupling $env(SIGNOFF_NETLIST)] {
-    puts [format "top_%s_ff = %.4f" [string range $group 7 end] [expr {$value * 1e15}]]
+set capacitance [coupling $env(SIGNOFF_NETLIST)]
+foreach group {rail hyst ref} {
+    puts [format "top_%s_ff = %.4f" $group [expr {[dict get $capacitance bottom_$group] * 1e15}]]
 }
+
+# after p1e falls p1 and hs fall and p2 and hc rise, with hysteresis released; a charge q on
+# top moves the threshold by q/C_R
+set rail_cap 1.4e-12
+set sum 0.0
+foreach {drive sign} {p1 -1 p2 1 hs -1 hc 1} {
+    set value [dict get $capacitance $drive]
+    set shift [expr {$sign * $value * $vdd / $rail_cap * 1e3}]
+    set sum [expr {$sum + $shift}]
+    puts [format "top_%s_ff = %.4f" $drive [expr {$value * 1e15}]]
+    puts [format "%s_mv = %.4f" $drive $shift]
+}
+puts [format "drive_coupling_mv = %.4f" $sum]
+
+# hs and hc stop swinging once hysteresis holds the unit at VSS
+puts [format "hyst_shift_mv = %.4f" [expr {([dict get $capacitance hs] - [dict get $capacitance hc]) * $vdd / $rail_cap * 1e3}]]

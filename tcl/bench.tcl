@@ -25,6 +25,17 @@ proc bench::decisions {vectors strobe dec rail} {
         [raw::vector $vectors $rail] [expr {$vdd / 2.0}] [expr {$vdd / 2.0}] 300e-9]
 }
 
+# latch runs: decisions against vaz less in, the difference that the latch resolves
+proc bench::latch_decisions {vectors} {
+    set difference {}
+    foreach vaz [raw::vector $vectors v(x1.vaz)] in [raw::vector $vectors v(in)] {
+        lappend difference [expr {$vaz - $in}]
+    }
+    set half [expr {[bench::setting SIGNOFF_VDD] / 2.0}]
+    return [measure::decisions [raw::vector $vectors time] [raw::vector $vectors v(strobe)] \
+        [raw::vector $vectors v(dec)] $difference $half $half 300e-9]
+}
+
 # a post script prints its figures and exits 1 on any error, so no figure is left standing
 proc bench::run {body} {
     if {[catch {uplevel #0 $body} message]} {

@@ -145,6 +145,33 @@ proc measure::rail_offset {steps centre} {
     return [list [expr {$intercept / $slope}] $slope]
 }
 
+# {middle width} of the band where {time rail decision} points turn: the lowest rail with a
+# high decision and the highest with a low one. near the turn a comparator with memory can
+# alternate, so the band has a width, and its middle is the unbiased turn
+proc measure::turn_band {decisions} {
+    set lowest_high {}
+    set highest_low {}
+    foreach decision $decisions {
+        if {[llength $decision] != 3} {
+            error "a decision is not {time rail decision}: $decision"
+        }
+        lassign $decision - rail high
+        if {![string is double -strict $rail] || [regexp -nocase {nan|inf} $rail] || $high ni {0 1}} {
+            error "a decision holds no number: $decision"
+        }
+        if {$high && ($lowest_high eq "" || $rail < $lowest_high)} {
+            set lowest_high $rail
+        }
+        if {!$high && ($highest_low eq "" || $rail > $highest_low)} {
+            set highest_low $rail
+        }
+    }
+    if {$lowest_high eq "" || $highest_low eq ""} {
+        error "the decisions do not turn"
+    }
+    return [list [expr {($lowest_high + $highest_low) / 2.0}] [expr {max(0.0, $highest_low - $lowest_high)}]]
+}
+
 # the corner whose value is farthest outside or nearest to the limits
 proc measure::worst {figures min max} {
     if {[dict size $figures] == 0} {

@@ -80,9 +80,13 @@ proc collect {channel key} {
     dict set ::results $key status $status
     lassign $key bench how
     if {$how ni {with without}} {
-        set file [open [file join [dict get $::results $key out] run.log] w]
+        set out [dict get $::results $key out]
+        set file [open [file join $out run.log] w]
         puts -nonewline $file [dict get $::results $key output]
         close $file
+        if {$status eq "0" && [catch {post $bench $out} message]} {
+            dict set ::results $key status "post script: $message"
+        }
     }
     if {$how eq "without" && $status eq "0"} {
         foreach reltol $::reltols {
@@ -115,6 +119,29 @@ proc copy_deck {bench reltol} {
     set file [open [file join $to run.sp] w]
     puts -nonewline $file $deck
     close $file
+}
+
+# the bench's post script on a copied deck's run, as signoff ran it on the stock run
+proc post {bench out} {
+    set recorded [file join $::scratch $bench-without spec $bench tt post.log.cmd]
+    if {![file exists $recorded]} {
+        return
+    }
+    set file [open $recorded]
+    set line [string trim [read $file]]
+    close $file
+    if {![regexp {^cd \S+ && bash -e -o pipefail -c '([^']+)'$} $line -> command]} {
+        error "post command not understood: $line"
+    }
+    set saved [array get ::env]
+    set ::env(SIGNOFF_DIR) $out
+    set ::env(SIGNOFF_VDD) 3.3
+    set status [catch {exec bash -e -o pipefail -c "cd $::root && $command" > [file join $out post.log] 2>@1} message]
+    array unset ::env SIGNOFF_*
+    array set ::env $saved
+    if {$status} {
+        error $message
+    }
 }
 
 # every "name = number" line of a run's logs, in order

@@ -209,6 +209,29 @@ test rail-offset-garbled {a step with no number fails} -body {
     measure::rail_offset {{0 1.08 1e-4} {1 1.082 nan}} 1.08
 } -returnCodes error -match glob -result {*no number*}
 
+test turn-band {a clean turn at -0.2 mV reads its middle} -body {
+    set decisions {}
+    foreach difference {-0.0011 -0.0005 0.0001 0.0007 0.0004 -0.0002 -0.0008} {
+        lappend decisions [list 0 $difference [expr {$difference > -0.0002}]]
+    }
+    lassign [measure::turn_band $decisions] middle width
+    list [near $middle -0.00005 1e-12] [near $width 0 1e-12]
+} -result {1 1}
+
+test turn-band-memory {alternating decisions near the turn give a band and its middle} -body {
+    set decisions {{0 0.0004 1} {1 0.0001 0} {2 0.0002 1} {3 -0.0001 1} {4 -0.0003 0}}
+    lassign [measure::turn_band $decisions] middle width
+    list [near $middle 0.0000 1e-12] [near $width 0.0002 1e-12]
+} -result {1 1}
+
+test turn-band-none {decisions of one sign fail} -body {
+    measure::turn_band {{0 0.001 1} {1 -0.001 1}}
+} -returnCodes error -match glob -result {*do not turn*}
+
+test turn-band-garbled {a decision with no number fails} -body {
+    measure::turn_band {{0 0.001 1} {1 nan 0}}
+} -returnCodes error -match glob -result {*no number*}
+
 test worst-order {worst of two corners, both orders} -body {
     list [measure::worst {tt 1.081 slow 1.087} 1.072 1.088] [measure::worst {slow 1.087 tt 1.081} 1.072 1.088]
 } -result {{slow 1.087} {slow 1.087}}
