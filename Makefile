@@ -44,10 +44,12 @@ build/gds/preamp.gds build/gds/latch.gds: build/gds/%.gds: layout/%.py layout/co
 
 layout: $(GDS)
 
-doc/sampler_layout.png: layout/png.py $(SAMPLER_GDS)
-	$(PYTHON_EXE) layout/png.py $(SAMPLER_GDS) $@
+LAYOUT_PNGS := $(DRAWN:%=doc/%_layout.png)
 
-plots: doc/sampler_layout.png doc/threshold_ramp.png doc/powerup.png doc/trip_noise.png doc/threshold_corners.png
+$(LAYOUT_PNGS): doc/%_layout.png: layout/png.py build/gds/%.gds
+	$(PYTHON_EXE) layout/png.py build/gds/$*.gds $@
+
+plots: $(LAYOUT_PNGS) doc/threshold_ramp.png doc/powerup.png doc/trip_noise.png doc/threshold_corners.png
 
 # datasheet plots: phony, so every make plots runs the benches again and no plot is kept
 # from an older run
@@ -84,8 +86,8 @@ $(PLOT_PNGS): doc/%.png: doc/plots/data.tcl doc/plots/style.gp doc/plots/%.gp
 	mv build/plots/$*.png $@
 
 # LU.b and the wide-metal spacing rules, measured by the project's own script
-rules: $(SAMPLER_GDS)
-	$(PYTHON_EXE) layout/rules.py $(SAMPLER_GDS)
+rules: $(GDS)
+	@set -e; for gds in $(GDS); do $(PYTHON_EXE) layout/rules.py $$gds; done
 
 # whole circuit at one corner, printing each decision and RST_N
 function: seq guard layout
