@@ -185,10 +185,17 @@ severity, the fix and the test or run that covers it.
        row admits 0.36 to 0.55 fF from a clock net, and inside the sampler c(hs) less c(hc)
        moves the falling threshold and the hysteresis by 2.4 mV per fF.
      - a wrong figure passes
-     - Not yet built: the preamp is still a schematic. When it is drawn, its injection bench
-       prints each clock net's charge on top referred to the rail and a row holds their sum
-       within 0.24 mV, and the ratio bench prints the same for p1, p2, hs and hc.
-     - not yet covered
+     - The preamp is drawn with top between VSS shields, and p1e and p1eb reach the switch
+       and its dummy as an adjacent Metal2 pair that never crosses top. The switch's top
+       strip runs on past its gate so that the extracted p1e and p1eb couplings onto top
+       are equal. The injection bench holds top and drives p1e and p1eb alone with both
+       switches off, and prints each one's charge on top referred to the rail as q/C_R
+       and their sum. The ratio bench prints the same for p1, p2, hs and hc from the
+       extracted array, and the hysteresis shift from c(hs) less c(hc).
+     - row clock_coupling of signoff/resaz.toml on the extracted preamp, every corner
+       (within 0.24 mV); row injection of signoff/preamp.toml on capacitors standing in
+       for the array, and its planted fault p1e_beside_top; the ratio bench's figures
+       p1_mv, p2_mv, hs_mv, hc_mv, drive_coupling_mv and hyst_shift_mv
    * - M5
      - p1e rises after p1 by the strobe delay, the lead and the gap, so the autozero window
        is shorter than the 400 ns over which settle_taus was counted at the crossings

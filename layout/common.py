@@ -112,26 +112,26 @@ class Drawing:
         transform = db.DTrans(db.DTrans.M90 if mirror else db.DTrans.R0, db.DVector(x, y))
         self.top.insert(db.DCellInstArray(cell.cell_index(), transform))
 
-    def ring(self, kind, x1, y1, x2, y2, width=0.5):
-        # ptap in pSD on the substrate, or ntap with its n-well over the whole ring and what it holds
+    def tie(self, kind, x1, y1, x2, y2, inset=0.0):
+        # a ptap strip carries its own pSD, an ntap strip lies in a well drawn by the caller
+        if kind not in ("ptap", "ntap"):
+            fail(f"unknown tie {kind!r}")
+        self.rect("Activ", x1, y1, x2, y2)
+        self.rect("Metal1", x1, y1, x2, y2)
+        if kind == "ptap":
+            self.rect("pSD", x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)
+        if x2 - x1 > y2 - y1:
+            self.contacts(x1 + inset, y1, x2 - inset, y2)
+        else:
+            self.contacts(x1, y1 + inset, x2, y2 - inset)
+
+    def ring(self, x1, y1, x2, y2, width=0.5):
         sides = [
             (x1, y1, x2, y1 + width), (x1, y2 - width, x2, y2),
             (x1, y1, x1 + width, y2), (x2 - width, y1, x2, y2),
         ]
-        for left, bottom, right, top in sides:
-            self.rect("Activ", left, bottom, right, top)
-            self.rect("Metal1", left, bottom, right, top)
-            if kind == "ptap":
-                self.rect("pSD", left - 0.1, bottom - 0.1, right + 0.1, top + 0.1)
-        if kind == "ntap":
-            self.rect("NWell", x1 - 0.31, y1 - 0.31, x2 + 0.31, y2 + 0.31)
-        elif kind != "ptap":
-            fail(f"unknown tie ring {kind!r}")
-        for left, bottom, right, top in sides:
-            if right - left > top - bottom:
-                self.contacts(left + width, bottom, right - width, top)
-            else:
-                self.contacts(left, bottom + width, right, top - width)
+        for side in sides:
+            self.tie("ptap", *side, inset=width)
 
     def write(self, output):
         os.makedirs(os.path.dirname(os.path.abspath(output)), exist_ok=True)

@@ -90,14 +90,6 @@ def read_netlist(path):
         fail("devices the drawing does not hold: " + " ".join(extra))
 
 
-def tie(drawing, kind, x1, y1, x2, y2):
-    drawing.rect("Activ", x1, y1, x2, y2)
-    drawing.rect("Metal1", x1, y1, x2, y2)
-    if kind == "ptap":
-        drawing.rect("pSD", x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)
-    drawing.contacts(x1, y1, x2, y2)
-
-
 def pad(drawing, metal, x, y, half=0.2):
     drawing.rect(metal, x - half, y - half, x + half, y + half)
 
@@ -189,9 +181,9 @@ def draw_pair(drawing):
     drawing.rect("Metal1", min(gates["top"]) - 0.145, TOP_BUS[0], max(gates["top"]) + 0.145, TOP_BUS[1])
 
     # tail well and its ties, open at the gate end so only VSS lies above top
-    tie(drawing, "ntap", -1.7, PAIR_RING[0], -1.2, PAIR_HEIGHT)
-    tie(drawing, "ntap", right + 1.18, PAIR_RING[0], right + 1.68, PAIR_HEIGHT)
-    tie(drawing, "ntap", -1.2, PAIR_RING[0], right + 1.18, PAIR_RING[1])
+    drawing.tie("ntap", -1.7, PAIR_RING[0], -1.2, PAIR_HEIGHT)
+    drawing.tie("ntap", right + 1.18, PAIR_RING[0], right + 1.68, PAIR_HEIGHT)
+    drawing.tie("ntap", -1.2, PAIR_RING[0], right + 1.18, PAIR_RING[1])
     drawing.rect("NWell", -1.7 - WELL_GAP, PAIR_RING[0] - WELL_GAP, right + 1.68 + WELL_GAP, PAIR_HEIGHT + 0.62)
     return gates["top"]
 
@@ -225,9 +217,9 @@ def draw_source(drawing):
 
     # VDDA well, open toward the pair so the tail strips pass up to its ring
     right = BIAS_REF_X + TAIL_PITCH + 0.3 + 0.72
-    tie(drawing, "ntap", -1.7, SOURCE_RING[0], -1.2, top)
-    tie(drawing, "ntap", right, SOURCE_RING[0], right + 0.5, top)
-    tie(drawing, "ntap", -1.2, SOURCE_RING[0], right, SOURCE_RING[1])
+    drawing.tie("ntap", -1.7, SOURCE_RING[0], -1.2, top)
+    drawing.tie("ntap", right, SOURCE_RING[0], right + 0.5, top)
+    drawing.tie("ntap", -1.2, SOURCE_RING[0], right, SOURCE_RING[1])
     drawing.rect("NWell", -1.7 - WELL_GAP, SOURCE_RING[0] - WELL_GAP, right + 0.5 + WELL_GAP, top + 0.62)
     via1(drawing, -1.45, VDDA_STRAP)
     drawing.rect("Metal2", FRAME[0] - EDGE, VDDA_STRAP - 0.15, -1.3, VDDA_STRAP + 0.15)
@@ -365,8 +357,8 @@ def draw_switch(drawing, top_gates):
 
 def draw_frame(drawing):
     x1, y1, x2, y2 = FRAME
-    drawing.ring("ptap", x1, y1, x2, y2)
-    tie(drawing, "ptap", x1 + 0.5, TIE_ROW[0], x2 - 0.5, TIE_ROW[1])
+    drawing.ring(x1, y1, x2, y2)
+    drawing.tie("ptap", x1 + 0.5, TIE_ROW[0], x2 - 0.5, TIE_ROW[1])
     drawing.port("VSS", "Metal1", x1, 0.0, x1 + 0.5, 1.0)
 
     # one thick-oxide region over every device

@@ -314,7 +314,7 @@ def draw_switches(drawing, switches, hyst_trunk):
 
     # substrate tie ring, tied to the vss bar on the left
     width = 0.5
-    drawing.ring("ptap", *ring, width)
+    drawing.ring(*ring, width)
     drawing.rect("Metal1", -4.0, ring[1], ring[0], ring[1] + width)
     drawing.stack("Metal1", "Metal5", -4.0, SWITCH_Y - 5.5, -2.0, SWITCH_Y - 3.5)
 
