@@ -97,7 +97,7 @@ function: seq guard layout
 # each block's shortest bench at the corners where the specification's ranges cross;
 # slow and cold at 2.97 V is the locked slow corner, which CI runs
 CROSSINGS := cold_high,hot_low,slow_bcs,fast_wcs
-CROSSING_BENCHES := clkgen settle ratio frontend pm noise latch por porsense xdown lvlup fall
+CROSSING_BENCHES := clkgen settle ratio frontend injection pm noise latch por porsense xdown lvlup fall
 
 # first line of a record in runs/; the records themselves don't count as changes
 RECORD_COMMIT = echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!runs' || echo ', with uncommitted changes')"

@@ -5,7 +5,9 @@ The findings of the design review of the plan (R1 to R9), two cases from a secon
 reading of the plan and the specification (C1 and C2), the findings of the review of
 the layout, model and logic sections (L1 to L5) and those of the review of the model
 repair and the comparator layout (M1 to M5) are listed with the case that failed, its
-severity, the fix and the test or run that covers it.
+severity, the fix and the test or run that covers it. The findings of the reviews of the
+threshold set (T1 to T3) and of the analog macro (N1 to N4) concern parts that are not
+built yet and have no test or run yet.
 
 .. list-table::
    :header-rows: 1
@@ -175,11 +177,16 @@ severity, the fix and the test or run that covers it.
        net do not cancel, and 0.1 fF from a 3.3 V net leaves 1.8 mV between them, more than
        the latch's 1 mV decision row.
      - a good latch fails its own rows
-     - Not yet built: the latch is still a schematic. When it is drawn, no net that moves
-       between the fall of p1e and the decision crosses in or vaz except over a VSS strip,
-       and sample and p1eb reach the switch and its dummy as an adjacent pair.
-     - not yet covered; planned as signoff/latch.toml with 1 mV of either sign, and row
-       latch_pedestal on the extracted latch
+     - The latch is drawn mirrored about one axis. in and vaz run as adjacent tracks to the
+       pre-stage pair under a VSS Metal4 sheet that also separates them from the vaz
+       capacitor's plate, and sample and p1eb reach the switch and its dummy as an adjacent
+       pair under a VSS line. The largest extracted coupling from a net that moves after p1e
+       falls to in or vaz, the switch's and dummy's own gates aside, is 0.0033 fF (p1ed to
+       vaz). The latch bench prints its offset, vaz less in at the turn, from a staircase
+       that rises and then falls through the sampled level.
+     - row decision of signoff/latch.toml (1 mV of either sign, decision within 30 ns) and
+       rows latch_decision, latch_delay and latch_pedestal of signoff/resaz.toml on the
+       extracted latch, every corner; figure latch_offset_mv of the latch bench
    * - M4
      - Nothing measures the 0.1 fF budget of clock coupling onto top. The 1.0 mV injection
        row admits 0.36 to 0.55 fF from a clock net, and inside the sampler c(hs) less c(hc)

@@ -243,3 +243,49 @@ clipped, the fitted slope doubled, and the model's threshold came out at 1.0891 
 1.1 mV outside its row. The run is now repeated centred on the trip point that it found
 while that lies more than 1 mV from its centre, up to four runs. The reversed drives then
 give 1.0952 V at tt in three runs, and a good circuit needs one.
+
+Preamp dummy coupling twice the switch's
+----------------------------------------
+
+In the first preamp layout the extracted coupling from p1eb to top was 0.058 fF against
+0.014 fF from p1e, because the dummy's source and drain are both top and face it on both
+sides while the switch faces it on one. The net 0.044 fF of a 3.3 V swing was a third of
+the coupling budget. The switch's top strip now runs 0.35 um past its gate, which gives
+0.068 and 0.070 fF, and the injection bench's coupling sum is -0.021 to -0.044 mV over
+the corners (extracted preamp).
+
+Latch deciding one way for both signs
+-------------------------------------
+
+The first track order under the StrongARM left 1.4 fF more from evalb to outb than to
+outa, and the extracted latch gave the same decision for +1 mV and -1 mV. Each net that
+crosses the axis now has its partner on the next track, and evalb runs on both sides of
+the outa and outb pair with VSS lines beyond, so the a and b couplings match within
+0.02 fF.
+
+Extracted latch pedestal at fast
+--------------------------------
+
+Extracted devices are simulated with pre_layout=0, which gives them less gate overlap than
+the schematic's, and that moved the vaz pedestal by about -0.5 mV. The wiring added
+-0.25 mV, so the extracted pedestal was -0.42, -0.28 and -0.60 mV at tt, slow and fast,
+against the 0.5 mV row. The dummy's two vaz strips now run 0.52 um down beside its gate
+contact, which raises its own coupling from p1eb to vaz from 0.03 to 0.07 fF, and the
+pedestal is 0.027, 0.090 and -0.055 mV. The trim is sensitive: 0.45 um gave -0.36 mV at
+fast.
+
+Latch bench measures lost in its control block
+----------------------------------------------
+
+The latch bench gained a control block to write the raw file for its offset staircase.
+The batch run then evaluated every dot measure twice, and the second pass failed on each
+param measure. The measures moved into the control block, where a ``<`` in a ``let`` is
+read as a redirection, so the comparisons there use ``lt`` and ``gt``.
+
+Newton guard test without a spread for post figures
+---------------------------------------------------
+
+The guard test compares each figure with and without the guard against the spread that
+halving or doubling reltol gives. Its reltol runs were plain ngspice runs of the copied
+deck, so a figure from a post script had no spread, and the latch offset failed on a
+difference of 0.1 uV. The reltol runs now run the bench's post script as signoff ran it.

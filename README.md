@@ -150,9 +150,10 @@ asserted state asynchronously and its release is synchronised to the clock.
 | seq | VDDL VSS clk dec por rst_n hyst | rtl/seq.sv synthesised by Yosys to sg13g2_stdcell (21 cells) |
 
 Junction areas and perimeters of the MOS devices are left at zero in the cells, in which
-case the kit's model computes them from the width and the finger count. The sampler is
-simulated from its extracted layout (capacitance only) in every bench that holds it. The
-other long nets carry an estimated wire load (the kit's cparasitic) in the schematic.
+case the kit's model computes them from the width and the finger count. The sampler, the
+preamp and the latch are simulated from their extracted layouts (capacitance only) in every
+bench that holds them. The other blocks are schematics, and the nets between blocks carry an
+estimated wire load (the kit's cparasitic) in cells/resaz.spice and the chain decks.
 
 ## Sampler layout
 
@@ -176,6 +177,57 @@ unit, the unit's own plate and strap fringe, in the proportion of the unit count
 `make rules` measures LU.b and the wide-metal spacing rules of Metal1 to Metal5 and
 TopMetal2 on the GDS with layout/rules.py, and `make plots` draws the PNG above with the
 datasheet's other plots.
+
+## Comparator layout
+
+layout/preamp.py and layout/latch.py draw the preamp and the latch with the kit's PCells
+into build/gds, each wire drawn by the script. What the three layout scripts share (layers,
+cuts, labelled ports, tie strips and rings) is in layout/common.py.
+
+The preamp is 58.8 by 35.6 um (2,093 um2). Its input pair is one row of 34 fingers of 10 um,
+the 32 active ones in the order ABBA around shared drains and a dummy at each end, in an
+n-well of its own on tail. The mirror loads sit below it in the same order with end dummies,
+and the tail and bias PMOS in the VDDA well. The autozero switch and its dummy sit above the
+gate end of the pair, so top is about 2 um of Metal2 between VSS lines from the switch to
+the pair's gate bus, and it leaves for its port on Metal3 between VSS lines over a VSS
+Metal2 plate. p1e and p1eb arrive as an adjacent Metal2 pair and never cross top. The dummy
+faces top on both sides, so the switch's top strip runs 0.35 um past its gate to give p1e
+the same coupling onto top as p1eb (0.206 and 0.187 fF with the devices' overlaps, tt).
+The pair's gate bus runs on Metal1 over the pair's own well, which sits at tail, since the
+gate contacts leave no room for VSS beneath it.
+
+![preamp layout](doc/preamp_layout.png)
+
+The latch is 35.2 by 45.9 um (1,616 um2), mirrored about its vertical axis: the pre-stage
+pair and its diode loads and 100 fF capacitors, the StrongARM and its cross-coupled pairs,
+the isolating inverters and the hold latch. in and vaz run as adjacent tracks to the
+pre-stage pair, whose own well sits on ptail, and the 218 fF vaz capacitor lies over the
+switch, its dummy and the pair with a VSS Metal4 sheet between its plate and the circuit.
+sample and p1eb reach the switch and its dummy as an adjacent pair under a VSS line. Every
+net that crosses the axis under the StrongARM has its partner on the next track. The largest
+extracted coupling from a net that moves after p1e falls to in or vaz, the switch's and
+dummy's own gates aside, is 0.0033 fF. The dummy's vaz strips run 0.52 um beside its gate
+contact, which sets the vaz pedestal of the extracted latch near zero (see
+doc/failures.rst).
+
+![latch layout](doc/latch_layout.png)
+
+signoff/preamp.toml and signoff/latch.toml check each block with the kit's DRC, LVS against
+its schematic and extraction, and hold one row on the block alone at each corner. The
+preamp's row is the top-plate injection at the rail within 1.0 mV, on a bench
+(benches/injection.sp) in which cap_cmim stand-ins for the rail, hysteresis and reference
+units have their bottom plates stepped as the phases step them. The latch's row is a correct
+decision within 30 ns for 1 mV of either sign at its input. `make rules` measures LU.b and
+the wide-metal spacing rules on all three GDS files.
+
+The injection bench also holds top and drives p1e and p1eb alone with both switches off, and
+prints the charge each puts on top referred to the rail as q/C_R (C_R = 1.4 pF) and their
+sum, which row clock_coupling of signoff/resaz.toml holds within 0.24 mV. The ratio bench of
+the sampler prints the same for p1, p2, hs and hc from the extracted array's capacitors, and
+the hysteresis shift that c(hs) less c(hc) gives. The extraction gives no capacitor between
+top and any of those four nets. The latch bench prints its offset, vaz less in at the turn,
+from a staircase of 0.6 mV steps that rises and then falls through the sampled level, so it
+is known to about 0.3 mV.
 
 ## Benches
 
@@ -210,8 +262,9 @@ runs out its ramp and fails.
 | noise | command: .noise of the preamp plus the computed kT/C of the array (an estimate) | trip_noise_uv, ktc_uv |
 | pm | preamp in the autozero loop on the array with the latch as load, and two clocks of clkgen with its phase loads | pm_deg, ugf_hz, p1e_high_ns, settle_taus, az_ron_ohm |
 | por, porsense | power-on reset alone, VDDA ramp in 10 us, 100 us and 1 ms; VDDL ramp | release_vdda_v, por_hyst_mv, sense_ok |
-| clkgen, latch, frontend, settle, xdown, lvlup | one block each | the block's own budget |
-| ratio | command: AC runs of the extracted sampler alone (signoff/sampler.toml) | ratio_err_mv, threshold_v, top_rail_ff, top_hyst_ff, top_ref_ff |
+| clkgen, latch, frontend, settle, xdown, lvlup | one block each | the block's own budget; the latch also latch_offset_mv |
+| injection | preamp on cap_cmim stand-ins for the array (signoff/preamp.toml and resaz.toml) | inj_mv; p1e_mv, p1eb_mv, coupling_mv |
+| ratio | command: AC runs of the extracted sampler alone (signoff/sampler.toml) | ratio_err_mv, threshold_v, top_rail_ff, top_hyst_ff, top_ref_ff, drive_coupling_mv, hyst_shift_mv |
 | model, falsetrip | command: block runs, the real-number model in Icarus, and the fall deck (see Model) | vfall_model_v, agree_mv; false_resets |
 | logic, flow | command: the sequencer's bench and reset test; its OpenROAD flow (see Sequencer) | failures, reset_unknowns; setup_slack_ns, hold_slack_ns, route_violations |
 
@@ -228,7 +281,7 @@ and writes runs/crossings.txt. Slow and cold at VDDA 2.97 V is the locked slow c
 does not run it. Its last record, of commit 65df8bb on the extracted array, met every row
 of those benches.
 
-Four planted faults, each a patch in tests/faults/ that `signoff run` applies to a copy,
+Five planted faults, each a patch in tests/faults/ that `signoff run` applies to a copy,
 show that a slip is caught:
 
 | fault | slip | caught by |
@@ -237,6 +290,7 @@ show that a slip is caught:
 | hyst_drive_inverted | clkgen's hysteresis switch drives take the retiming flop's outputs the wrong way round, so hysteresis is reversed | row vfall_model (the params bench's block runs move the model's own threshold to about 1.095 V) |
 | hyst_equals_rst_n | the sequencer drives hyst equal to RST_N | row logic_bench |
 | rail_unit_on_reference_trunk | a rail unit's bottom plate also joined to the reference trunk in layout/sampler.py | LVS of signoff/sampler.toml |
+| p1e_beside_top | p1e run for about 30 um on Metal1 beside top's gate bus without p1eb in layout/preamp.py, with no connection changed, so LVS passes | row injection of signoff/preamp.toml |
 
 ## Model
 
@@ -350,8 +404,8 @@ the benches do, because the latches and the vaz capacitor have nodes with no DC 
 guard changes only iterates that are not accepted. If it had to change an accepted point,
 it prints the node and the time and ngspice exits 1, and such a result must not be used.
 OSDI_GUARD_VERBOSE=1 prints its counters at exit. Include cells/resaz.spice for the
-schematic of every block, or the extracted sampler from `signoff extract
-signoff/sampler.toml` in place of cells/sampler.spice. The bench sources must provide what
+schematic of every block, or a drawn block's extraction from `signoff extract
+signoff/NAME.toml` (sampler, preamp, latch) in place of its cells/NAME.spice. The bench sources must provide what
 the benches above provide: a 1 MHz clock with edges of a few ns, and a reference and bias of
 the impedances given, since the reference carries a switched capacitive load every clock.
 
@@ -366,8 +420,8 @@ the impedances given, since the reference carries a switched capacitive load eve
 | tcl/ | measurements: raw-file reader, crossings, decisions at the strobe, worst of corners; the results table |
 | flow/ | the sequencer's Yosys script for the simulation netlist, and its OpenROAD flow script, configuration and constraints |
 | sim/ | the Newton guard preloaded into ngspice |
-| layout/ | the KLayout script that draws the sampler, its PNG script and the rule measurement |
-| signoff/ | resaz.toml, the locked limits copy, sampler.toml, pending |
+| layout/ | the KLayout scripts that draw the sampler, the preamp and the latch, what they share (common.py), the PNG script and the rule measurement |
+| signoff/ | resaz.toml, the locked limits copy, sampler.toml, preamp.toml, latch.toml, pending |
 | tests/ | tcltest files, the cases they read (cases/), the sequencer's bench and reset test (logic/) and the planted faults (faults/) |
 | runs/ | recorded results of make targets that CI does not run (crossings.txt, falsetrip.txt) |
 | doc/ | datasheet, design review, design failures, plots and their gnuplot scripts (plots/) |
