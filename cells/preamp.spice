@@ -4,7 +4,7 @@
 xbias_in ibias ibias VSS VSS sg13_hv_nmos w=2u l=4u $ long l so the 1 ua copy ignores vds
 xbias_copy pbias ibias VSS VSS sg13_hv_nmos w=2u l=4u $ 1:1 copy of ibias
 xbias_ref pbias pbias VDDA VDDA sg13_hv_pmos w=4u l=2u $ unit for the 12:1 tail
-xtail tail pbias VDDA VDDA sg13_hv_pmos w=52u l=2u ng=13 $ thirteen 4 um fingers, 13 ua, for 9 time constants at 125 c with wcs capacitors
+xtail tail pbias VDDA VDDA sg13_hv_pmos w=56u l=2u ng=14 $ fourteen 4 um fingers, 14 ua, for 9 time constants at the fast process with wcs capacitors, extracted
 
 * input pair, bulks on tail
 xin_ref mirror vref tail tail sg13_hv_pmos w=160u l=0.7u ng=16 $ wide for gm/id near weak inversion, 11 tau in 400 ns at fast

@@ -289,3 +289,12 @@ The guard test compares each figure with and without the guard against the sprea
 halving or doubling reltol gives. Its reltol runs were plain ngspice runs of the copied
 deck, so a figure from a post script had no spread, and the latch offset failed on a
 difference of 0.1 uV. The reltol runs now run the bench's post script as signoff ran it.
+
+Autozero settling short at fast with wcs passives, extracted preamp
+-------------------------------------------------------------------
+
+With the preamp extracted, make crossings gave settle_taus of 8.90 at the fast process with
+wcs passives (ff, 3.63 V, 125 C), against 9.04 on the schematic preamp and the row's 9. The
+extracted devices and the wiring on top and out slow the loop, and the 394 ns p1e high time
+of that crossing leaves no margin. The tail grew from 13 to 14 units of 1 uA, which gives
+9.37 there and 10.79 hot at low supply.

@@ -69,6 +69,12 @@ class Drawing:
         half = CUTS[cut][2] / 2
         self.rect(cut, x - half, y - half, x + half, y + half)
 
+    def landed(self, cut, x, y, below=0.2, above=0.2):
+        lower, upper = CUTS[cut][:2]
+        self.rect(lower, x - below, y - below, x + below, y + below)
+        self.via(cut, x, y)
+        self.rect(upper, x - above, y - above, x + above, y + above)
+
     def stack(self, first, last, x1, y1, x2, y2):
         for metal in METALS[METALS.index(first):METALS.index(last) + 1]:
             self.rect(metal, x1, y1, x2, y2)

@@ -45,19 +45,13 @@ class Latch(Drawing):
         self.rect("Metal2", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
 
     def via2(self, x, y):
-        self.rect("Metal2", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-        self.via("Via2", x, y)
-        self.rect("Metal3", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+        self.landed("Via2", x, y, 0.2, 0.15)
 
     def via3(self, x, y):
-        self.rect("Metal3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-        self.via("Via3", x, y)
-        self.rect("Metal4", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+        self.landed("Via3", x, y, 0.2, 0.15)
 
     def via4(self, x, y):
-        self.rect("Metal4", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-        self.via("Via4", x, y)
-        self.rect("Metal5", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        self.landed("Via4", x, y)
 
     def plate_exit(self, x, y, reach, sideways=None):
         self.rect("Metal5", x - 0.4, y - 0.35, x + 0.4, y + 0.35)

@@ -13,7 +13,7 @@ DEVICES = {
     "xbias_in": ("ibias", "ibias", "VSS", "VSS", "sg13_hv_nmos", "2u", "4u", "1"),
     "xbias_copy": ("pbias", "ibias", "VSS", "VSS", "sg13_hv_nmos", "2u", "4u", "1"),
     "xbias_ref": ("pbias", "pbias", "VDDA", "VDDA", "sg13_hv_pmos", "4u", "2u", "1"),
-    "xtail": ("tail", "pbias", "VDDA", "VDDA", "sg13_hv_pmos", "52u", "2u", "13"),
+    "xtail": ("tail", "pbias", "VDDA", "VDDA", "sg13_hv_pmos", "56u", "2u", "14"),
     "xin_ref": ("mirror", "vref", "tail", "tail", "sg13_hv_pmos", "160u", "0.7u", "16"),
     "xin_top": ("out", "top", "tail", "tail", "sg13_hv_pmos", "160u", "0.7u", "16"),
     "xload_in": ("mirror", "mirror", "VSS", "VSS", "sg13_hv_nmos", "8u", "6u", "1"),
@@ -34,9 +34,9 @@ TOP_BUS = (10.27, 10.57)
 
 # tail and bias reference in the VDDA well
 TAIL_PITCH = 2.38
-TAIL_FINGERS = 13
+TAIL_FINGERS = 14
 SOURCE_ROW = (-10.6, -6.6)
-BIAS_REF_X = 32.2
+BIAS_REF_X = 34.58
 PBIAS_BUS = (-11.3, -10.85)
 SOURCE_RING = (-11.9, -11.4)
 
@@ -92,18 +92,6 @@ def read_netlist(path):
 
 def pad(drawing, metal, x, y, half=0.2):
     drawing.rect(metal, x - half, y - half, x + half, y + half)
-
-
-def via1(drawing, x, y):
-    drawing.rect("Metal1", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
-    drawing.via("Via1", x, y)
-    drawing.rect("Metal2", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
-
-
-def via2(drawing, x, y):
-    pad(drawing, "Metal2", x, y)
-    drawing.via("Via2", x, y)
-    pad(drawing, "Metal3", x, y)
 
 
 def gate_contact(drawing, x, poly, edge, direction, via=True):
@@ -171,7 +159,7 @@ def draw_pair(drawing):
         net = "mirror" if pair_kind(strip) == "ref" else "out"
         bus = PAIR_MIRROR_BUS if net == "mirror" else PAIR_OUT_BUS
         strip_to(drawing, x, 0, bus[0])
-        via1(drawing, x, sum(bus) / 2)
+        drawing.landed("Via1", x, sum(bus) / 2, 0.145, 0.145)
         drains[net].append(x)
 
     drawing.rect("Metal2", FRAME[0] - EDGE, VREF_BUS[0], max(gates["ref"]) + 0.2, VREF_BUS[1])
@@ -212,7 +200,7 @@ def draw_source(drawing):
     strip_to(drawing, strip_x(BIAS_REF_X, TAIL_PITCH, 0), bottom, SOURCE_RING[1])
     drain = strip_x(BIAS_REF_X, TAIL_PITCH, 1)
     strip_to(drawing, drain, bottom, sum(PBIAS_BUS) / 2)
-    via1(drawing, drain, sum(PBIAS_BUS) / 2)
+    drawing.landed("Via1", drain, sum(PBIAS_BUS) / 2, 0.145, 0.145)
     drawing.rect("Metal2", min(gates) - 0.2, PBIAS_BUS[0], strip_x(BIAS_X, BIAS_PITCH, 2) + 0.2, PBIAS_BUS[1])
 
     # VDDA well, open toward the pair so the tail strips pass up to its ring
@@ -221,7 +209,7 @@ def draw_source(drawing):
     drawing.tie("ntap", right, SOURCE_RING[0], right + 0.5, top)
     drawing.tie("ntap", -1.2, SOURCE_RING[0], right, SOURCE_RING[1])
     drawing.rect("NWell", -1.7 - WELL_GAP, SOURCE_RING[0] - WELL_GAP, right + 0.5 + WELL_GAP, top + 0.62)
-    via1(drawing, -1.45, VDDA_STRAP)
+    drawing.landed("Via1", -1.45, VDDA_STRAP, 0.145, 0.145)
     drawing.rect("Metal2", FRAME[0] - EDGE, VDDA_STRAP - 0.15, -1.3, VDDA_STRAP + 0.15)
     drawing.port("VDDA", "Metal2", FRAME[0] - EDGE, VDDA_STRAP - 0.15, FRAME[0], VDDA_STRAP + 0.15)
 
@@ -254,7 +242,7 @@ def draw_loads(drawing):
             continue
         bus = LOAD_MIRROR_BUS if net == "mirror" else LOAD_OUT_BUS
         strip_to(drawing, x, top, sum(bus) / 2)
-        via1(drawing, x, sum(bus) / 2)
+        drawing.landed("Via1", x, sum(bus) / 2, 0.145, 0.145)
         if net == "out":
             out = x
     drawing.rect("Metal2", strip_x(middle, LOAD_PITCH, 0) - 0.2, LOAD_MIRROR_BUS[0], MIRROR_COLUMN + 0.2, LOAD_MIRROR_BUS[1])
@@ -262,8 +250,8 @@ def draw_loads(drawing):
 
     # mirror and out down the right side on metal3
     for x, upper, lower in ((OUT_COLUMN, PAIR_OUT_BUS, LOAD_OUT_BUS), (MIRROR_COLUMN, PAIR_MIRROR_BUS, LOAD_MIRROR_BUS)):
-        via2(drawing, x, sum(upper) / 2)
-        via2(drawing, x, sum(lower) / 2)
+        drawing.landed("Via2", x, sum(upper) / 2)
+        drawing.landed("Via2", x, sum(lower) / 2)
         drawing.rect("Metal3", x - 0.2, sum(lower) / 2, x + 0.2, sum(upper) / 2)
 
 
@@ -277,13 +265,13 @@ def draw_bias(drawing):
 
     ibias = strip_x(BIAS_X, BIAS_PITCH, 0)
     strip_to(drawing, ibias, top, sum(LOAD_MIRROR_BUS) / 2)
-    via1(drawing, ibias, sum(LOAD_MIRROR_BUS) / 2)
+    drawing.landed("Via1", ibias, sum(LOAD_MIRROR_BUS) / 2, 0.145, 0.145)
     strip_to(drawing, strip_x(BIAS_X, BIAS_PITCH, 1), bottom, FRAME[1] + 0.5)
     pbias = strip_x(BIAS_X, BIAS_PITCH, 2)
     strip_to(drawing, pbias, top, sum(LOAD_OUT_BUS) / 2)
-    via1(drawing, pbias, sum(LOAD_OUT_BUS) / 2)
-    via2(drawing, pbias, sum(LOAD_OUT_BUS) / 2)
-    via2(drawing, pbias, sum(PBIAS_BUS) / 2)
+    drawing.landed("Via1", pbias, sum(LOAD_OUT_BUS) / 2, 0.145, 0.145)
+    drawing.landed("Via2", pbias, sum(LOAD_OUT_BUS) / 2)
+    drawing.landed("Via2", pbias, sum(PBIAS_BUS) / 2)
     drawing.rect("Metal3", pbias - 0.2, sum(LOAD_OUT_BUS) / 2, pbias + 0.2, sum(PBIAS_BUS) / 2)
 
     drawing.rect("Metal2", ibias - 0.2, LOAD_MIRROR_BUS[0], FRAME[2] + EDGE, LOAD_MIRROR_BUS[1])
@@ -306,7 +294,7 @@ def draw_switch(drawing, top_gates):
     x = sum(poly) / 2
     gate_contact(drawing, x, poly, dy + 0.3, 1, via=False)
     drawing.rect("Metal1", x - 0.145, dy + 0.41, x + 0.145, P1EB_LINE + 0.145)
-    via1(drawing, x, P1EB_LINE)
+    drawing.landed("Via1", x, P1EB_LINE, 0.145, 0.145)
     drawing.rect("Metal2", FRAME[0] - EDGE, P1EB_LINE - 0.15, x + 0.145, P1EB_LINE + 0.15)
     drawing.port("p1e", "Metal2", FRAME[0] - EDGE, P1E_LINE - 0.15, FRAME[0], P1E_LINE + 0.15)
     drawing.port("p1eb", "Metal2", FRAME[0] - EDGE, P1EB_LINE - 0.15, FRAME[0], P1EB_LINE + 0.15)
@@ -320,17 +308,17 @@ def draw_switch(drawing, top_gates):
     strip_to(drawing, dx + 0.15, dy, TOP_JOIN[1])
     strip_to(drawing, dx + 1.43, dy, TOP_JOIN[1])
     drawing.rect("Metal1", sx + 0.9, TOP_JOIN[0], drop + 0.145, TOP_JOIN[1])
-    via1(drawing, drop, middle)
-    via1(drawing, drop, sum(TOP_BUS) / 2)
+    drawing.landed("Via1", drop, middle, 0.145, 0.145)
+    drawing.landed("Via1", drop, sum(TOP_BUS) / 2, 0.145, 0.145)
     drawing.rect("Metal2", drop - 0.15, sum(TOP_BUS) / 2, drop + 0.15, middle)
-    via2(drawing, drop, middle)
+    drawing.landed("Via2", drop, middle)
     drawing.rect("Metal3", drop - 0.2, middle, drop + 0.2, FRAME[3] + EDGE)
     drawing.port("top", "Metal3", drop - 0.2, FRAME[3], drop + 0.2, FRAME[3] + EDGE)
 
     # vss either side of the metal2 drop, on the tie row below
     for x in (drop - 0.75, drop + 0.75):
         drawing.rect("Metal2", x - 0.15, TIE_ROW[0] - 0.5, x + 0.15, TIE_ROW[1])
-        via1(drawing, x, sum(TIE_ROW) / 2)
+        drawing.landed("Via1", x, sum(TIE_ROW) / 2, 0.145, 0.145)
 
     # vss plate under the metal3 run and vss metal3 either side of it
     plate = (drop - 0.9, TOP_JOIN[1] + 0.3, drop + 0.9, FRAME[3])
@@ -347,9 +335,9 @@ def draw_switch(drawing, top_gates):
     drawing.rect("Metal1", sx - 0.6, link - 0.145, sx + 0.23, link + 0.145)
     pad(drawing, "Metal1", sx - 0.45, link)
     drawing.via("Via1", sx - 0.45, link)
-    via2(drawing, sx - 0.45, link)
+    drawing.landed("Via2", sx - 0.45, link)
     drawing.rect("Metal3", LEFT_COLUMN - 0.2, link - 0.2, sx - 0.45, link + 0.2)
-    via2(drawing, LEFT_COLUMN, sum(PAIR_OUT_BUS) / 2)
+    drawing.landed("Via2", LEFT_COLUMN, sum(PAIR_OUT_BUS) / 2)
     drawing.rect("Metal3", LEFT_COLUMN - 0.2, sum(PAIR_OUT_BUS) / 2, LEFT_COLUMN + 0.2, link + 0.2)
     drawing.rect("Metal3", FRAME[0] - EDGE, OUT_PORT - 0.2, LEFT_COLUMN, OUT_PORT + 0.2)
     drawing.port("out", "Metal3", FRAME[0] - EDGE, OUT_PORT - 0.2, FRAME[0], OUT_PORT + 0.2)
