@@ -42,7 +42,7 @@ Block diagram
    * - sampler
      - 196 units of 20 fF in common centroid with a dummy ring, bottom-plate switches
    * - preamp
-     - five-transistor OTA with a PMOS pair and a 13 uA tail, closed in unity gain in phase 1
+     - five-transistor OTA with a PMOS pair and a 14 uA tail, closed in unity gain in phase 1
    * - latch
      - stored reference vaz, static pre-stage, StrongARM and SR hold
    * - por

@@ -142,7 +142,7 @@ asserted state asynchronously and its release is synchronised to the clock.
 |---|---|---|
 | clkgen | VDDA VSS clk hyst p1 p1e p1eb p2 hs hc strobe ck ckb | non-overlapping two-phase generator, early phase, strobe, hysteresis flop on p1 rise |
 | sampler | VSS vcore vref top p1 p2 hs hc | 196 cap_cmim units of 20 fF (69 rail, 1 hysteresis, 126 reference) in common centroid, dummy ring, hv NMOS bottom-plate switches |
-| preamp | VDDA VSS ibias vref top out p1e p1eb | bias mirror, 5T OTA with a PMOS pair and 13 uA tail, autozero switch and dummy |
+| preamp | VDDA VSS ibias vref top out p1e p1eb | bias mirror, 5T OTA with a PMOS pair and 14 uA tail, autozero switch and dummy |
 | latch | VDDA VSS in p1e p1eb strobe dec decb | vaz hold on 218 fF with dummy, static pre-stage, StrongARM, SR latch |
 | por | VDDA VDDL VSS por_l | bandgap-referenced VDDA detector with hysteresis, VDDL sense, hv NMOS pull-down against a weak pull-up to VDDL |
 | xdown | VDDA VDDL VSS a ab y | hv NMOS pull-downs into cross-coupled lv PMOS, no static current |
