@@ -298,3 +298,13 @@ wcs passives (ff, 3.63 V, 125 C), against 9.04 on the schematic preamp and the r
 extracted devices and the wiring on top and out slow the loop, and the 394 ns p1e high time
 of that crossing leaves no margin. The tail grew from 13 to 14 units of 1 uA, which gives
 9.37 there and 10.79 hot at low supply.
+
+Planted dummy fault missed once the preamp was extracted
+--------------------------------------------------------
+
+The planted fault az_dummy_phase put the autozero dummy's gate on p1e in cells/preamp.spice
+alone. With the preamp simulated from its layout, the patched schematic reached no bench,
+and the first CI run with the extracted preamp reported the fault as not caught. The slip
+is now made in the schematic and in layout/preamp.py alike, as a designer would make it, so
+LVS still matches, and the frontend bench's injection row reads -3.3 to -5.6 mV over the
+corners.

@@ -286,7 +286,7 @@ show that a slip is caught:
 
 | fault | slip | caught by |
 |---|---|---|
-| az_dummy_phase | the autozero dummy's gate on p1e instead of p1eb | row frontend_injection |
+| az_dummy_phase | the autozero dummy's gate on p1e instead of p1eb, in the schematic and the layout alike, so LVS matches | row frontend_injection |
 | hyst_drive_inverted | clkgen's hysteresis switch drives take the retiming flop's outputs the wrong way round, so hysteresis is reversed | row vfall_model (the params bench's block runs move the model's own threshold to about 1.095 V) |
 | hyst_equals_rst_n | the sequencer drives hyst equal to RST_N | row logic_bench |
 | rail_unit_on_reference_trunk | a rail unit's bottom plate also joined to the reference trunk in layout/sampler.py | LVS of signoff/sampler.toml |
