@@ -134,10 +134,11 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from one run of the project's CI (``make test``) on a clean clone
-of commit 5055942, at the typical (tt, 3.3 V, 27 C), slow (ss, 2.97 V, -40 C, wcs passives)
+of commit 8e2b63e, at the typical (tt, 3.3 V, 27 C), slow (ss, 2.97 V, -40 C, wcs passives)
 and fast (ff, 3.63 V, 125 C, bcs passives) corners. The source column says what was
-simulated: the extracted sampler layout (capacitance only) with the other blocks as
-schematics, the schematics alone, or the real-number model, and names the bench. A value is
+simulated: the extracted sampler, preamp and latch layouts (capacitance only) with clkgen,
+por, the crossings and the sequencer as schematics, the schematics alone, or the
+real-number model, and names the bench. A value is
 the range over the three corners, or the one corner at which its row is held.
 
 .. list-table::
@@ -151,49 +152,49 @@ the range over the three corners, or the one corner at which its row is held.
      - source
    * - falling threshold, 0.5 mV a clock
      - 1.072 to 1.088
-     - 1.0790 to 1.0795
+     - 1.0795
      - V
-     - extracted sampler, schematic blocks (fall)
+     - extracted sampler, preamp and latch (fall)
    * - falling threshold, 8 mismatch samples a corner
      - 1.072 to 1.088
-     - 1.0775 to 1.0800
+     - 1.0785 to 1.0800
      - V
-     - extracted sampler, schematic blocks (fall)
+     - extracted sampler, preamp and latch (fall)
    * - rising threshold
      -
-     - 1.0958
+     - 1.0958 to 1.0963
      - V
-     - extracted sampler, schematic blocks (hyst)
+     - extracted sampler, preamp and latch (hyst)
    * - hysteresis
      - 10 to 20
      - 16.0 to 16.5
      - mV
-     - extracted sampler, schematic blocks (hyst)
+     - extracted sampler, preamp and latch (hyst)
    * - trip noise at 125 C (estimate)
      - at most 300
-     - 212.9 to 239.1
+     - 201.4 to 224.0
      - uV rms
-     - extracted sampler, schematic blocks (noise)
+     - extracted sampler, preamp and latch (noise)
    * - reset delay, rail 1.2 to 1.0 V in 1 us
      - at most 5
      - 2.804
      - us
-     - extracted sampler, schematic blocks (step)
+     - extracted sampler, preamp and latch (step)
    * - rail at first release, ramps of 10 us and 100 us
      - at least 1.0957
      - 1.188 to 1.200
      - V
-     - extracted sampler, schematic blocks (powerup)
+     - extracted sampler, preamp and latch (powerup)
    * - preamp phase margin in the autozero loop
      - at least 60
-     - 88.3 to 88.8
+     - 87.5 to 88.6
      - deg
-     - extracted sampler, schematic blocks (pm)
+     - extracted sampler, preamp and latch (pm)
    * - supply current, VDDA and VDDL, tt
      - at most 60
-     - 22.9
+     - 24.3
      - uA
-     - extracted sampler, schematic blocks (supply)
+     - extracted sampler, preamp and latch (supply)
    * - power-on reset release, VDDA
      - 2.4 to 2.97
      - 2.498 to 2.767
@@ -201,24 +202,24 @@ the range over the three corners, or the one corner at which its row is held.
      - schematic (por)
    * - preamp open-loop gain
      - at least 40
-     - 46.8 to 51.2
+     - 46.0 to 50.7
      - dB
-     - extracted sampler, schematic blocks (frontend)
+     - extracted sampler, preamp and latch (frontend)
    * - charge-ratio threshold error
      - -1 to 1
      - 0.0018 to 0.0023
      - mV
-     - extracted sampler, schematic blocks (ratio)
+     - extracted sampler, preamp and latch (ratio)
    * - model's falling threshold
      - 1.072 to 1.088
-     - 1.0794 to 1.0797
+     - 1.0793 to 1.0796
      - V
      - model, parameters from block runs (params)
    * - model against transistors
      - at most 2
-     - 0.0016
+     - 0.0016 to 0.4984
      - mV
-     - model and extracted sampler, schematic blocks (model)
+     - model and extracted sampler, preamp and latch (model)
 
 The trip noise is an estimate, since ngspice has no periodic noise analysis and its devices
 are silent in a transient. It adds the preamp's noise from .noise, sampled in phase 1 and
@@ -245,8 +246,8 @@ RST_N follows a threshold with a lag set by the counts.
        of 1.0785 to 1.0790 V (rst_fall_v)
    * - rail rises through the rising threshold
      - 7.5 us
-     - eight high decisions; on the same ramp RST_N rises at a rail of 1.0995 V
-       (rst_rise_v)
+     - eight high decisions; on the same ramp RST_N rises at a rail of 1.0995 to
+       1.1000 V (rst_rise_v)
    * - rail steps from 1.2 to 1.0 V in 1 us
      - 2.804 us at most
      - step bench, every corner, limit 5 us
@@ -298,9 +299,29 @@ of commit 36424a5, and each names its run, corner and netlist beneath it.
 .. image:: threshold_corners.png
 
 The falling threshold is set by the extracted array's charge ratio, 126/70 of VREF within
-0.0023 mV at the rail, less a residual offset of the autozeroed preamp and latch of
-0.29 to 0.59 mV. Mismatch (8 fixed-seed samples at each corner) spreads it over
-1.0775 to 1.0800 V.
+0.0023 mV at the rail, less a residual offset of the autozeroed extracted preamp and latch
+of 0.43 to 0.71 mV. Mismatch (8 fixed-seed samples at each corner) spreads it over
+1.0785 to 1.0800 V.
+
+.. list-table:: Falling threshold on the fall bench's 0.5 mV ramp (V)
+   :header-rows: 1
+   :widths: 50 15 15 15
+
+   * - netlist
+     - tt
+     - slow
+     - fast
+   * - every block a schematic (``signoff sim --schematic``, commit 8e2b63e)
+     - 1.079548
+     - 1.079548
+     - 1.079048
+   * - sampler, preamp and latch extracted (CI run of commit 8e2b63e)
+     - 1.079548
+     - 1.079548
+     - 1.079548
+
+At fast the extracted chain turns one ramp step earlier than the schematic, a shift of no
+more than 0.5 mV, and at tt and slow both turn at the same step.
 
 .. image:: trip_noise.png
 
@@ -314,7 +335,8 @@ model/resaz_model.sv decides at each strobe by
    dec = G ((C_R VCORE - C_F VREF)/C_T + (C_R/C_T) (V_res + V_n)) + V_latch > 0
 
 and runs the real sequencer. Its parameters come from block runs at the same corner, made
-by the params and model benches in the same CI run, on the extracted array. The residual
+by the params and model benches in the same CI run, on the extracted sampler, preamp and
+latch. The residual
 offset comes from a clocked run of clkgen, array, preamp and latch on a rail held at the
 threshold of the AC ratios and 2 mV either side, as the top plate's change over the compare
 phase referred to the rail by the slope of the same run. No parameter is taken from the fall
@@ -345,37 +367,46 @@ deck, which only the agreement run simulates.
      - 1.08000
      - 1.08000
    * - preamp gain G
-     - 102.4
-     - 116.3
-     - 81.0
+     - 159.5
+     - 180.6
+     - 119.9
    * - latch offset V_latch (mV at its input)
-     - -0.009
-     - -0.042
-     - -0.009
+     - 0.274
+     - 0.269
+     - 0.350
    * - clocked rail-to-top ratio of the residual run
-     - 0.1110
-     - 0.1110
-     - 0.1277
+     - 0.1792
+     - 0.1773
+     - 0.1997
    * - residual offset V_res (mV at the rail)
-     - 0.423
-     - 0.288
-     - 0.588
+     - 0.582
+     - 0.434
+     - 0.712
    * - trip noise (uV rms at the rail, corner temperature)
-     - 190.8
-     - 157.7
-     - 239.1
+     - 180.1
+     - 149.6
+     - 224.0
    * - model's threshold (V)
-     - 1.07958
-     - 1.07972
      - 1.07942
+     - 1.07956
+     - 1.07928
+   * - model on the fall ramp (V)
+     - 1.07905
+     - 1.07955
+     - 1.07905
    * - transistors on the fall ramp (V)
      - 1.07955
      - 1.07955
-     - 1.07905
+     - 1.07955
+
+V_latch is added to the preamp's output in the model, so it carries the opposite sign of the
+latch bench's offset (vaz less in at the turn), which comes from another staircase.
 
 The model's falling threshold, on a rail falling 10 uV a clock, is held to the
 specification's 1.072 to 1.088 V by a row of the project's own (vfall_model). On the fall
-bench's ramp the model and the transistors turn at the same 0.5 mV step at every corner.
+bench's ramp the model and the transistors turn at the same 0.5 mV step at slow. At tt and
+fast the model's threshold lies just below the transistors' step, and it turns one step
+later.
 
 In 200,000 compares at the typical corner with the rail 1 mV above the model's threshold
 computed from its parameters and noise on, the model gave no false resets
@@ -423,3 +454,64 @@ The sampler is 96.75 by 105.75 um. It passes the kit's DRC and LVS, and its extr
 netlist is simulated in every bench that holds it. The top plate couples 0.54 fF a unit to
 its own group's bottom plate outside the units, in the proportion of the unit counts, so
 the ratio holds.
+
+Comparator layout
+-----------------
+
+.. image:: preamp_layout.png
+
+.. image:: latch_layout.png
+
+The preamp is 58.8 by 35.6 um and the latch 35.2 by 45.9 um. Each passes the kit's DRC and
+LVS, and its extracted netlist (capacitance only) is simulated in every bench that holds it.
+In the preamp, the input pair is one ABBA row of 32 fingers with a dummy at each end, and
+top runs between VSS lines from the autozero switch to the pair's gate bus and out to its
+port. p1e and p1eb reach the switch and its dummy as an adjacent pair that never crosses
+top. In the latch the two sides are mirrored about one axis, and in and vaz run as a pair
+under a VSS sheet that separates them from the vaz capacitor's plate and from every net
+that moves after p1e falls.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 18 20 8 20
+
+   * - parameter
+     - limit
+     - value
+     - unit
+     - source
+   * - top-plate injection at the rail, capacitors standing in for the array
+     - -1 to 1
+     - 0.013 to 0.018
+     - mV
+     - extracted preamp (injection, signoff/preamp.toml)
+   * - p1e and p1eb charge onto the held top, summed, at the rail
+     - -0.24 to 0.24
+     - -0.041 to -0.018
+     - mV
+     - extracted preamp (injection)
+   * - p1e and p1eb coupling onto top, switches off
+     -
+     - 0.196 to 0.205 (p1e), 0.185 to 0.189 (p1eb)
+     - fF
+     - extracted preamp (injection)
+   * - p1, p2, hs and hc coupling onto top inside the array
+     -
+     - 0
+     - fF
+     - extracted sampler (ratio)
+   * - latch decision for 1 mV of either sign
+     - at most 30
+     - 2.55 to 2.96
+     - ns
+     - extracted latch (latch, signoff/latch.toml)
+   * - latch offset, vaz less in at the turn
+     -
+     - -0.62 to -0.19
+     - mV
+     - extracted latch (latch), to about 0.3 mV
+   * - vaz pedestal
+     - -0.5 to 0.5
+     - -0.055 to 0.090
+     - mV
+     - extracted latch (latch)

@@ -26,11 +26,12 @@ current from the rail.
 
 ## Results
 
-Every figure in this table comes from one run of `.ci/run` (`make test`: `signoff run
-signoff/resaz.toml` and `signoff run signoff/sampler.toml`) on a clean clone of commit
-5055942 with an empty HOME, on 8 cores. Both configurations ended in SIGNOFF PASS. The
-sampler is simulated from its extracted layout (capacitance only) in every bench that holds
-it, and every other block from its schematic, with transistors and estimated wire loads.
+Every figure in this table comes from one run of `.ci/run` (`make test`: `signoff run` on
+signoff/latch.toml, preamp.toml, resaz.toml and sampler.toml) on a clean clone of commit
+8e2b63e with an empty HOME, on 8 cores. All four configurations ended in SIGNOFF PASS. The
+sampler, the preamp and the latch are simulated from their extracted layouts (capacitance
+only) in every bench that holds them, and clkgen, por, xdown, lvlup and the sequencer from
+their schematics, with transistors, and the nets between blocks carry estimated wire loads.
 model_agreement compares the real-number model, whose parameters come from block runs alone,
 with those transistors, and the logic and flow rows judge the sequencer's RTL and its routed
 layout. The mismatch row has 8 fixed-seed samples at each corner. The table is the
@@ -42,34 +43,50 @@ extracted sampler's ratio row of signoff/sampler.toml.
 |---|---|---|---|---|---|---|
 | function_tt | at least 1 | 1 | tt | 1 |  |  |
 | function | at least 1 | 1 | tt | 1 | 1 | 1 |
-| fall_threshold (V) | 1.072 to 1.088 | 1.079 | fast | 1.0795 | 1.0795 | 1.079 |
-| fall_threshold_mismatch (V) | 1.072 to 1.088 | 1.0775 | fast sample 4 | 1.0785 to 1.08 | 1.0785 to 1.08 | 1.0775 to 1.0795 |
-| hysteresis (mV) | 10 to 20 | 16.503 | tt | 16.503 | 16.003 | 16.503 |
-| trip_noise (uV rms) | at most 300 | 239.1 | fast temp=125 | 224.8 | 212.9 | 239.1 |
+| fall_threshold (V) | 1.072 to 1.088 | 1.0795 | tt | 1.0795 | 1.0795 | 1.0795 |
+| fall_threshold_mismatch (V) | 1.072 to 1.088 | 1.0785 | fast sample 5 | 1.079 to 1.08 | 1.079 to 1.08 | 1.0785 to 1.0795 |
+| hysteresis (mV) | 10 to 20 | 16.503 | slow | 16.003 | 16.503 | 16.503 |
+| trip_noise (uV rms) | at most 300 | 224 | fast temp=125 | 211.8 | 201.4 | 224 |
 | reset_delay (us) | at most 5 | 2.8043 | slow | 2.804 | 2.8043 | 2.8038 |
 | powerup_hold (V) | at least 1.0957 | 1.188 | tt tramp=100u | 1.188 to 1.2 | 1.188 to 1.2 | 1.188 to 1.2 |
-| preamp_pm (deg) | at least 60 | 88.336 | tt | 88.336 | 88.796 | 88.821 |
-| supply_current (uA) | at most 60 | 22.894 | tt | 22.894 |  |  |
+| preamp_pm (deg) | at least 60 | 87.527 | tt | 87.527 | 87.986 | 88.594 |
+| supply_current (uA) | at most 60 | 24.306 | tt | 24.306 |  |  |
 | por_startup (V) | at most 2.97 | 2.767 | fast tramp=10u | 2.5146 to 2.6987 | 2.4981 to 2.6547 | 2.54 to 2.767 |
-| model_agreement (mV) | at most 2 | 0.0016 | tt | 0.0016 | 0.0016 | 0.0016 |
+| model_agreement (mV) | at most 2 | 0.4984 | tt | 0.4984 | 0.0016 | 0.4984 |
 | logic_bench | at most 0 | 0 | tt | 0 |  |  |
 | logic_reset | at most 0 | 0 | tt | 0 |  |  |
 | flow_setup_slack (ns) | at least 0 | 19.356 | tt | 19.356 |  |  |
 | flow_hold_slack (ns) | at least 0 | 0.12244 | tt | 0.12244 |  |  |
 | flow_violations | at most 0 | 0 | tt | 0 |  |  |
-| fall_threshold_4mv (V), stretch | 1.076 to 1.084 | 1.079 | fast | 1.0795 | 1.0795 | 1.079 |
+| fall_threshold_4mv (V), stretch | 1.076 to 1.084 | 1.0795 | tt | 1.0795 | 1.0795 | 1.0795 |
 | false_reset, stretch | at most 0 | 0 | tt | 0 | 0 | 0 |
 | ratio_error (mV) | -1.0 to 1.0 | 0.0023 | fast | 0.002 | 0.0018 | 0.0023 |
 
 The logic and flow rows run once, with no corner: the flow times its own slow and fast
-libraries. The model's own falling threshold (row vfall_model, params bench) is 1.0794 to
-1.0797 V, against 1.0790 to 1.0795 V for the transistors on the fall bench, and on the fall
-bench's ramp model and transistors turn at the same 0.5 mV step at every corner, so agree_mv
-is the difference of the two readings of that step. With RST_N read instead of the decision,
-the thresholds lag by the counts (rst_fall_v 1.0785 to 1.0790 V, rst_rise_v 1.0995 V). The
-project's own rows are all met in the same run and are listed in signoff/resaz.toml; `make
-table` prints them all. All four planted faults were caught, and the sampler passed DRC, LVS
-and extraction. The pending list is empty.
+libraries. The model's own falling threshold (row vfall_model, params bench) is 1.0793 to
+1.0796 V, and the transistors turn at the 1.07955 V step of the fall bench's ramp at every
+corner. On that ramp the model turns at the same step at slow and one 0.5 mV step later at
+tt and fast, where its threshold (1.07942 and 1.07928 V) lies just below the step, so
+agree_mv is 0.0016 to 0.4984 mV. With RST_N read instead of the decision, the thresholds lag
+by the counts (rst_fall_v 1.0785 to 1.0790 V, rst_rise_v 1.0995 to 1.1000 V). The project's
+own rows are all met in the same run and are listed in signoff/resaz.toml; `make table`
+prints them all. Among them, clock_coupling (the p1e and p1eb charge onto top through the
+extracted preamp, referred to the rail) is -0.041 to -0.018 mV against 0.24 mV, and
+latch_pedestal on the extracted latch is -0.055 to 0.090 mV. The preamp's injection row of
+signoff/preamp.toml reads 0.013 to 0.018 mV and the latch's decision row of
+signoff/latch.toml 2.55 to 2.96 ns. All five planted faults were caught, and the three drawn
+blocks passed DRC, LVS and extraction. The pending list is empty.
+
+The falling threshold on the schematic and on the extracted netlists:
+
+| netlist | tt | slow | fast |
+|---|---|---|---|
+| every block a schematic (fall, `--schematic`, commit 8e2b63e) | 1.079548 | 1.079548 | 1.079048 |
+| sampler, preamp and latch extracted (CI run above) | 1.079548 | 1.079548 | 1.079548 |
+
+Both columns read the fall bench's 0.5 mV ramp. At fast the extracted chain turns one step
+earlier than the schematic, a shift of one ramp step and no more than 0.5 mV, and at tt and
+slow both turn at the same step.
 
 ### Bench time
 
@@ -81,39 +98,42 @@ their ramp give no clocks. A fault's runs are those of its rerun on the patched 
 
 | bench | runs | clocks a run | seconds | seconds a clock |
 |---|---|---|---|---|
-| fault az_dummy_phase (frontend) | 3 | 4 | 7 | 0.6 |
-| fault hyst_drive_inverted (params) | 3 |  | 367 |  |
-| fault hyst_equals_rst_n (logic) | 1 |  | 2 |  |
-| clkgen | 3 | 6 | 47 | 2.6 |
-| fall | 27 | 29 to 34 | 2744 | 3.3 |
-| falsetrip | 3 |  | 165 |  |
-| flow | 1 |  | 52 |  |
-| frontend | 3 | 4 | 5 | 0.4 |
-| function | 3 | 43 | 1253 | 9.7 |
-| hyst | 3 | 96 | 2903 | 10.1 |
-| latch | 4 | 4 | 56 | 3.5 |
-| logic | 1 |  | 1 |  |
+| fault az_dummy_phase (frontend) | 3 | 4 | 11 | 0.9 |
+| fault hyst_drive_inverted (params) | 3 |  | 387 |  |
+| fault hyst_equals_rst_n (logic) | 1 |  | 1 |  |
+| clkgen | 3 | 6 | 39 | 2.2 |
+| fall | 27 | 29 to 32 | 2904 | 3.6 |
+| falsetrip | 3 |  | 166 |  |
+| flow | 1 |  | 41 |  |
+| frontend | 3 | 4 | 10 | 0.8 |
+| function | 3 | 43 | 1077 | 8.3 |
+| hyst | 3 | 96 to 97 | 2316 | 8.0 |
+| injection | 3 | 4 | 23 | 1.9 |
+| latch | 4 | 17 | 159 | 2.3 |
+| logic | 1 |  | 0 |  |
 | lvlup | 4 | 2 | 4 | 0.5 |
-| model | 3 |  | 483 |  |
+| model | 3 |  | 478 |  |
 | noise | 3 |  | 1 |  |
-| params | 3 |  | 155 |  |
-| pm | 3 | 2 | 37 | 6.2 |
-| por | 12 |  | 20 |  |
-| porsense | 4 |  | 7 |  |
-| powerlate | 3 | 50 | 868 | 5.8 |
-| powerup | 6 | 30 to 120 | 3505 | 7.8 |
+| params | 3 |  | 161 |  |
+| pm | 3 | 2 | 40 | 6.7 |
+| por | 12 |  | 11 |  |
+| porsense | 4 |  | 4 |  |
+| powerlate | 3 | 50 | 698 | 4.7 |
+| powerup | 6 | 30 to 120 | 2641 | 5.9 |
 | settle | 3 | 2 | 2 | 0.3 |
-| step | 3 | 21 | 641 | 10.2 |
-| supply | 1 | 19 | 190 | 10.0 |
-| xdown | 3 | 1 | 4 | 1.3 |
+| step | 3 | 21 | 512 | 8.1 |
+| supply | 1 | 19 | 150 | 7.9 |
+| xdown | 3 | 1 | 2 | 0.7 |
 
-CI took 2089 s. Of that, signoff reports 1768 s for the spec rows and 238 s for the faults;
-the rest went to the tcltest suite, the layout rule measurement and the sampler's
-configuration. The runs add up to 13,519 s on one thread each, so on 8 cores the spec rows
-are set by that sum and by the three power-up runs with the 100 us ramp (120 clocks, 863 to
-896 s each), which start 9 to 14 minutes in, once the runs of the rows before them have been
-handed out, and end together with the spec rows. A whole-circuit clock costs about 10 s at
-the three corners and an analog-chain clock about 3.3 s.
+CI took 1983 s. Of that, signoff reports 1521 s for the spec rows of signoff/resaz.toml and
+257 s for its faults, and the two block configurations of the preamp and the latch took
+under a minute together. The rest went to the tcltest suite, the layout rule measurement
+and the sampler's configuration. The spec runs add up to 11,439 s on one thread each, so on
+8 cores the spec rows are set by that sum. The three power-up runs with the 100 us ramp took
+648 to 679 s each. A whole-circuit clock cost about 8 s at the three corners and an
+analog-chain clock about 3.6 s. The CI run of commit 5055942, with the preamp and the latch
+as schematics, reported about 10 s and 3.3 s on the machine of its session, so the two are
+not a measure of what extraction costs.
 
 Stock ngspice 45 stops every whole-chain transient with "timestep too small". Every
 simulation therefore runs with sim/osdi_guard.c preloaded, which mends how ngspice retries a
