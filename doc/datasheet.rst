@@ -409,8 +409,9 @@ fast the model's threshold lies just below the transistors' step, and it turns o
 later.
 
 In 200,000 compares at the typical corner with the rail 1 mV above the model's threshold
-computed from its parameters and noise on, the model gave no false resets
-(runs/falsetrip.txt, ``make falsetrip``).
+computed from its parameters (1.080416 V) and noise on, the model with its parameters from
+the extracted sampler, preamp and latch gave no false resets (runs/falsetrip.txt, ``make
+falsetrip`` at commit 17f2b2f).
 
 Sequencer
 ---------

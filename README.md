@@ -298,8 +298,10 @@ specification's ranges cross, from benches/crossings.toml, which includes the pr
 configuration and adds the corners (ss at -40 C with VDDA 3.63 V and VDDL 1.08 V; ff at
 125 C with VDDA 2.97 V and VDDL 1.08 V; ss MOS with bcs passives; ff MOS with wcs passives),
 and writes runs/crossings.txt. Slow and cold at VDDA 2.97 V is the locked slow corner. CI
-does not run it. Its last record, of commit 65df8bb on the extracted array, met every row
-of those benches.
+does not run it. Its last record, of commit 47d782f with the sampler, preamp and latch
+extracted, met every row of those benches. The record before it, of commit 2c7d09d, missed
+preamp_settling at fast with wcs passives (8.90 against 9), which the 14-unit tail mended
+(see doc/failures.rst).
 
 Five planted faults, each a patch in tests/faults/ that `signoff run` applies to a copy,
 show that a slip is caught:
@@ -350,8 +352,9 @@ bench that runs the fall deck for the model. `falsetrip` is described below.
 `make falsetrip` runs 200,000 model compares with the rail 1 mV above the model's threshold
 computed from its parameters, noise on, at seed 1 and the typical corner, and writes
 runs/falsetrip.txt. The bench first checks with noise off that the model turns within
-10 uV of that threshold. The same bench (`falsetrip`) feeds the stretch row false_reset at
-every corner.
+10 uV of that threshold. Its last record, of commit 17f2b2f with the extracted sampler,
+preamp and latch, put the rail at 1.080416 V and gave no false reset. The same bench
+(`falsetrip`) feeds the stretch row false_reset at every corner.
 
 ## Sequencer
 
