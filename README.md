@@ -299,9 +299,9 @@ configuration and adds the corners (ss at -40 C with VDDA 3.63 V and VDDL 1.08 V
 125 C with VDDA 2.97 V and VDDL 1.08 V; ss MOS with bcs passives; ff MOS with wcs passives),
 and writes runs/crossings.txt. Slow and cold at VDDA 2.97 V is the locked slow corner. CI
 does not run it. Its last record, of commit 47d782f with the sampler, preamp and latch
-extracted, met every row of those benches. The record before it, of commit 2c7d09d, missed
-preamp_settling at fast with wcs passives (8.90 against 9), which the 14-unit tail mended
-(see doc/failures.rst).
+extracted, met every row of those benches. A run at commit 2c7d09d, whose record that one
+replaced, missed preamp_settling at fast with wcs passives (8.90 against 9), which the
+14-unit tail mended (see doc/failures.rst).
 
 Five planted faults, each a patch in tests/faults/ that `signoff run` applies to a copy,
 show that a slip is caught:
