@@ -133,7 +133,9 @@ and the sampler's configuration. The spec runs add up to 11,439 s on one thread 
 648 to 679 s each. A whole-circuit clock cost about 8 s at the three corners and an
 analog-chain clock about 3.6 s. The CI run of commit 5055942, with the preamp and the latch
 as schematics, reported about 10 s and 3.3 s on the machine of its session, so the two are
-not a measure of what extraction costs.
+not a measure of what extraction costs. A later run of `.ci/run` on a clean clone of commit
+d0f1149, which changes only documents and records after 8e2b63e, printed the same results
+table and took 2137 s.
 
 Stock ngspice 45 stops every whole-chain transient with "timestep too small". Every
 simulation therefore runs with sim/osdi_guard.c preloaded, which mends how ngspice retries a
