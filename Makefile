@@ -49,19 +49,21 @@ LAYOUT_PNGS := $(DRAWN:%=doc/%_layout.png)
 $(LAYOUT_PNGS): doc/%_layout.png: layout/png.py build/gds/%.gds
 	$(PYTHON_EXE) layout/png.py build/gds/$*.gds $@
 
-plots: $(LAYOUT_PNGS) doc/threshold_ramp.png doc/powerup.png doc/trip_noise.png doc/threshold_corners.png
+plots: $(LAYOUT_PNGS) doc/threshold_ramp.png doc/powerup.png doc/trip_noise.png doc/threshold_corners.png doc/level_change.png
 
 # datasheet plots: phony, so every make plots runs the benches again and no plot is kept
 # from an older run
 PLOT_VALUES ?= build/signoff/resaz/spec/values.csv
-PLOT_RUNS := build/plots/fall.tree build/plots/noise.tree build/plots/powerup.tree
-PLOT_PNGS := doc/threshold_ramp.png doc/powerup.png doc/trip_noise.png doc/threshold_corners.png
+PLOT_RUNS := build/plots/fall.tree build/plots/noise.tree build/plots/powerup.tree build/plots/step.tree
+PLOT_PNGS := doc/threshold_ramp.png doc/powerup.png doc/trip_noise.png doc/threshold_corners.png doc/level_change.png
 PLOT_SIM_fall := --corner tt --samples 0
 PLOT_SIM_noise := --corner tt --at temp=125
 PLOT_SIM_powerup := --corner tt --at tramp=10u
+PLOT_SIM_step := --corner tt
 PLOT_DATA_threshold_ramp := fall build/plots/fall
 PLOT_DATA_powerup := powerup build/plots/powerup
 PLOT_DATA_trip_noise := noise build/plots/noise
+PLOT_DATA_level_change := level_change build/plots/step
 PLOT_DATA_threshold_corners = corners $(PLOT_VALUES)
 
 .PHONY: $(PLOT_RUNS) $(PLOT_PNGS)
@@ -77,6 +79,7 @@ $(PLOT_RUNS): build/plots/%.tree: guard layout
 doc/threshold_ramp.png: build/plots/fall.tree
 doc/powerup.png: build/plots/powerup.tree
 doc/trip_noise.png: build/plots/noise.tree
+doc/level_change.png: build/plots/step.tree
 
 $(PLOT_PNGS): doc/%.png: doc/plots/data.tcl doc/plots/style.gp doc/plots/%.gp
 	mkdir -p build/plots

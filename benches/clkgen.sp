@@ -11,11 +11,19 @@ rclk clksrc clk 1k
 vhyst hystsrc 0 pwl(0 0 2.85u 0 2.855u {vdd} 4.85u {vdd} 4.855u 0)
 rhyst hystsrc hyst 1k
 
-x1 vdda 0 clk hyst p1 p1e p1eb p2 hs hc strobe ck ckb clkgen_loaded
+* thr steps through 01, 10 and 11 in mid-phase 2 of the second, fourth and sixth clocks
+vthr0 thr0src 0 pwl(0 0 1.85u 0 1.855u {vdd} 3.85u {vdd} 3.855u 0 5.85u 0 5.855u {vdd})
+rthr0 thr0src thr0 1k
+vthr1 thr1src 0 pwl(0 0 3.85u 0 3.855u {vdd})
+rthr1 thr1src thr1 1k
 
-* a starting state for the hysteresis flop, without which the operating point can stall
+x1 vdda 0 clk hyst thr0 thr1 p1 p1e p1eb p2 hs hc aref avss bref bvss strobe ck ckb clkgen_loaded
+
+* a starting state for the three flops, without which the operating point can stall
 .nodeset v(x1.xclkgen.hon)=0 v(x1.xclkgen.honb)={vdd}
-.tran 0.5n 6.2u
+.nodeset v(x1.xclkgen.apark)=0 v(x1.xclkgen.aparkb)={vdd}
+.nodeset v(x1.xclkgen.bpark)=0 v(x1.xclkgen.bparkb)={vdd}
+.tran 0.5n 7.2u
 
 * edges of the second clock (CLK rises at 1.1 us)
 .meas tran gap12 trig v(p2) val='vdd/2' fall=2 targ v(p1) val='vdd/2' rise=2
@@ -35,6 +43,48 @@ x1 vdda 0 clk hyst p1 p1e p1eb p2 hs hc strobe ck ckb clkgen_loaded
 .meas tran hc1 find v(hc) at=5.35u
 .meas tran hc2 find v(hc) at=5.85u
 
+* thr is sampled at the p1 rises near 1.19, 2.19, 4.19 and 6.19 us, and each code is read
+* 0.23 us later in phase 1 and 0.73 us later in phase 2
+.meas tran aref00p1 find v(aref) at=1.42u
+.meas tran avss00p1 find v(avss) at=1.42u
+.meas tran bref00p1 find v(bref) at=1.42u
+.meas tran bvss00p1 find v(bvss) at=1.42u
+.meas tran aref00p2 find v(aref) at=1.92u
+.meas tran avss00p2 find v(avss) at=1.92u
+.meas tran bref00p2 find v(bref) at=1.92u
+.meas tran bvss00p2 find v(bvss) at=1.92u
+
+* thr0 has risen, but group a stays unparked until the next p1 rise
+.meas tran arefwait find v(aref) at=2.05u
+.meas tran avsswait find v(avss) at=2.05u
+
+.meas tran aref01p1 find v(aref) at=2.42u
+.meas tran avss01p1 find v(avss) at=2.42u
+.meas tran bref01p1 find v(bref) at=2.42u
+.meas tran bvss01p1 find v(bvss) at=2.42u
+.meas tran aref01p2 find v(aref) at=2.92u
+.meas tran avss01p2 find v(avss) at=2.92u
+.meas tran bref01p2 find v(bref) at=2.92u
+.meas tran bvss01p2 find v(bvss) at=2.92u
+
+.meas tran aref10p1 find v(aref) at=4.42u
+.meas tran avss10p1 find v(avss) at=4.42u
+.meas tran bref10p1 find v(bref) at=4.42u
+.meas tran bvss10p1 find v(bvss) at=4.42u
+.meas tran aref10p2 find v(aref) at=4.92u
+.meas tran avss10p2 find v(avss) at=4.92u
+.meas tran bref10p2 find v(bref) at=4.92u
+.meas tran bvss10p2 find v(bvss) at=4.92u
+
+.meas tran aref11p1 find v(aref) at=6.42u
+.meas tran avss11p1 find v(avss) at=6.42u
+.meas tran bref11p1 find v(bref) at=6.42u
+.meas tran bvss11p1 find v(bvss) at=6.42u
+.meas tran aref11p2 find v(aref) at=6.92u
+.meas tran avss11p2 find v(avss) at=6.92u
+.meas tran bref11p2 find v(bref) at=6.92u
+.meas tran bvss11p2 find v(bvss) at=6.92u
+
 .meas tran gap12_ns param='gap12*1e9'
 .meas tran gap21_ns param='gap21*1e9'
 .meas tran early_ns param='early*1e9'
@@ -44,5 +94,19 @@ x1 vdda 0 clk hyst p1 p1e p1eb p2 hs hc strobe ck ckb clkgen_loaded
 .meas tran p1e_high_ns param='p1ehigh*1e9'
 .meas tran idd_ua param='-iavg*1e6'
 .meas tran hon_ok param='(hson > 0.9*vdd) && (hcon < 0.1*vdd) && (hs1 > 0.9*vdd) && (hs2 < 0.1*vdd) && (hc1 < 0.1*vdd) && (hc2 > 0.9*vdd)'
+
+* every group on vref in phase 1
+.meas tran phase1_ok param='(aref00p1 > 0.9*vdd) && (avss00p1 < 0.1*vdd) && (bref00p1 > 0.9*vdd) && (bvss00p1 < 0.1*vdd)
++ && (aref01p1 > 0.9*vdd) && (avss01p1 < 0.1*vdd) && (bref01p1 > 0.9*vdd) && (bvss01p1 < 0.1*vdd)
++ && (aref10p1 > 0.9*vdd) && (avss10p1 < 0.1*vdd) && (bref10p1 > 0.9*vdd) && (bvss10p1 < 0.1*vdd)
++ && (aref11p1 > 0.9*vdd) && (avss11p1 < 0.1*vdd) && (bref11p1 > 0.9*vdd) && (bvss11p1 < 0.1*vdd)'
+
+* in phase 2 a parked group stays on vref and an unparked one goes to vss
+.meas tran phase2_ok param='(aref00p2 < 0.1*vdd) && (avss00p2 > 0.9*vdd) && (bref00p2 < 0.1*vdd) && (bvss00p2 > 0.9*vdd)
++ && (aref01p2 > 0.9*vdd) && (avss01p2 < 0.1*vdd) && (bref01p2 < 0.1*vdd) && (bvss01p2 > 0.9*vdd)
++ && (aref10p2 < 0.1*vdd) && (avss10p2 > 0.9*vdd) && (bref10p2 > 0.9*vdd) && (bvss10p2 < 0.1*vdd)
++ && (aref11p2 > 0.9*vdd) && (avss11p2 < 0.1*vdd) && (bref11p2 > 0.9*vdd) && (bvss11p2 < 0.1*vdd)'
+
+.meas tran park_ok param='phase1_ok && phase2_ok && (arefwait < 0.1*vdd) && (avsswait > 0.9*vdd)'
 
 .end

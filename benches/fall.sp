@@ -22,21 +22,27 @@ vunit unit 0 pulse(0 1 0.5u 5n 5n 495n 1u)
 bclk clk_src 0 v=v(unit)*v(vdda)
 rclk clk_src clk 1k
 
-* rail: 1.110 V, 5 mV a clock to 1.090 V, then 0.5 mV a clock to 1.070 V
-vcore core_src 0 pwl(0 1.110 3.6u 1.110 7.6u 1.090 47.6u 1.070 49u 1.070)
+* rail: 1.1085 V, 5 mV a clock to 1.0885 V, then 0.5 mV a clock to 1.0715 V
+vcore core_src 0 pwl(0 1.1085 3.6u 1.1085 7.6u 1.0885 41.6u 1.0715 43u 1.0715)
 rcore core_src vcore 1
 
 * hysteresis control held released, as the sequencer drives it from a standard cell
 vhyst hyst_src 0 0
 rhyst hyst_src hyst_l 1k
 
-xclock vdda 0 clk hyst p1 p1e p1eb p2 hs hc strobe ck ckb clkgen
-xarray 0 vcore vref top p1 p2 hs hc sampler
+* threshold code 00
+vthr0 thr_l0 0 0
+vthr1 thr_l1 0 0
+
+xclock vdda 0 clk hyst thr0 thr1 p1 p1e p1eb p2 hs hc aref avss bref bvss strobe ck ckb clkgen
+xarray 0 vcore vref top p1 p2 hs hc aref avss bref bvss sampler
 xamp vdda 0 ibias vref top out p1e p1eb preamp
 xcomp vdda 0 out p1e p1eb strobe dec decb latch
 xdecl vdda vddl 0 dec decb dec_l xdown
 xclkl vdda vddl 0 ckb ck clk_l xdown
 xhyst vdda vddl 0 hyst_l hyst lvlup
+xthr0 vdda vddl 0 thr_l0 thr0 lvlup
+xthr1 vdda vddl 0 thr_l1 thr1 lvlup
 
 * one of the sequencer's flops as load, the rest of its pins as wire
 xload q clk_l dec_l vddl vddl 0 sg13g2_dfrbpq_1
@@ -57,8 +63,16 @@ xw12 ckb 0 cparasitic c=10f
 xw13 dec_l 0 cparasitic c=10f
 xw14 clk_l 0 cparasitic c=25f
 xw17 hyst 0 cparasitic c=10f
+xw19 aref 0 cparasitic c=15f
+xw20 avss 0 cparasitic c=15f
+xw21 bref 0 cparasitic c=15f
+xw22 bvss 0 cparasitic c=15f
+xw23 thr_l0 0 cparasitic c=20f
+xw24 thr_l1 0 cparasitic c=20f
+xw25 thr0 0 cparasitic c=10f
+xw26 thr1 0 cparasitic c=10f
 
-.csparam tstop=49u
+.csparam tstop=43u
 .csparam logic_half={vddl/2}
 
 * the run ends one clock after the flop has taken the first low decision of the window, or runs

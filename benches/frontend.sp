@@ -30,7 +30,8 @@ rp2 p2_source p2 1k
 rhs p1_source hs 1k
 rhc p2_source hc 1k
 
-xsampler 0 vcore vref top p1 p2 hs hc sampler
+* groups A and B switch with the reference units, code 00
+xsampler 0 vcore vref top p1 p2 hs hc p1 p2 p1 p2 sampler
 xpreamp vdda 0 ibias vref top out p1e p1eb preamp
 
 * latch input

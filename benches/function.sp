@@ -11,7 +11,11 @@ resaz whole circuit, rail falling through the threshold and back
 vcore core_src 0 pwl(0 1.2 13u 1.2 21u 1.04 25u 1.04 33u 1.2)
 rcore core_src vcore 1
 
-xdut vdda vddl 0 clk vcore vref ibias rst_n resaz
+* threshold code 00, the chip register's reset value
+vthr0 thr_l0 0 0
+vthr1 thr_l1 0 0
+
+xdut vdda vddl 0 clk vcore vref ibias thr_l0 thr_l1 rst_n resaz
 xload rst_buf rst_n vddl 0 sg13g2_buf_1
 
 .control

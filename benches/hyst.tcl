@@ -4,9 +4,18 @@ bench::run {
     set vectors [bench::vectors hyst]
     set decisions [bench::decisions $vectors v(xdut.strobe) v(xdut.dec) v(vcore)]
 
-    # windows of hyst.sp: falling from 17 us, rising from 57 us
+    # windows of hyst.sp at 0.5 mV a clock: falling from 17 us, rising after the first low
+    # decision
     set vfall [measure::threshold $decisions 0 0.00051 17e-6]
-    set vrise [measure::threshold $decisions 1 0.00051 57e-6]
+    set first_low {}
+    foreach decision $decisions {
+        lassign $decision time rail value
+        if {$time > 17e-6 && $value == 0} {
+            set first_low $time
+            break
+        }
+    }
+    set vrise [measure::threshold $decisions 1 0.00051 $first_low]
     puts [format "vfall_v = %.6f" $vfall]
     puts [format "vrise_v = %.6f" $vrise]
     puts [format "hyst_mv = %.3f" [expr {($vrise - $vfall) * 1e3}]]
@@ -15,7 +24,8 @@ bench::run {
     set times [raw::vector $vectors time]
     set rail [raw::vector $vectors v(vcore)]
     set level [bench::reset_level $vectors 0]
-    foreach {name edge start} {rst_fall_v fall 17e-6 rst_rise_v rise 57e-6} {
+    set start 17e-6
+    foreach {name edge} {rst_fall_v fall rst_rise_v rise} {
         set found {}
         foreach crossing [measure::crossings $times $level 0 $edge] {
             if {$crossing > $start} {
@@ -29,5 +39,6 @@ bench::run {
             error [format "RST_N does not %s after %g us" $edge [expr {$start * 1e6}]]
         }
         puts [format "$name = %.6f" [measure::value_at $times $rail $found]]
+        set start $found
     }
 }

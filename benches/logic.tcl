@@ -21,7 +21,7 @@ set runs {
 
 # the stimulus is fixed, so each run makes exactly this many checks whatever the sequencer does
 set planned {
-    bench {compared_clocks 34659 por_checks 228 scenario_checks 2900}
+    bench {compared_clocks 34977 por_checks 228 scenario_checks 2919}
     reset {reset_samples 14000}
 }
 set results {bench failures reset reset_unknowns}

@@ -97,13 +97,25 @@ proc blocks::control {name vectors stop} {
     return ".control\ntran 5n $stop\nwrite $name.raw $vectors\n.endc"
 }
 
-# charge ratios of the extracted array from its AC runs
+# charge ratios of the extracted array from its AC runs, C_F / C_T at each threshold code
 proc blocks::ratios {} {
     set figures [blocks::script_figures ratio]
-    return [dict create \
+    set ratios [dict create \
         RailRatio [blocks::figure $figures rail_gain] \
         RailRatioHyst [blocks::figure $figures rail_gain_hyst] \
-        RefRatio [blocks::figure $figures reference_gain]]
+        RefRatio [blocks::figure $figures reference_gain] \
+        RefRatio01 [blocks::figure $figures reference_gain_01] \
+        RefRatio10 [blocks::figure $figures reference_gain_10] \
+        RefRatio11 [blocks::figure $figures reference_gain_11]]
+
+    # each code parks 7 more units. a gain that does not fall would come from an AC run that
+    # also counts the parked units, which sit at VREF in phase 1 as the active ones do.
+    dict with ratios {
+        if {!($RefRatio > $RefRatio01 && $RefRatio01 > $RefRatio10 && $RefRatio10 > $RefRatio11)} {
+            error "reference gains $RefRatio $RefRatio01 $RefRatio10 $RefRatio11 do not fall with the code"
+        }
+    }
+    return $ratios
 }
 
 # trip noise estimate at this corner and the preamp's open-loop gain
@@ -204,7 +216,8 @@ proc blocks::residual {threshold} {
     error [format "the top plate's trip point still lay %.3f mV from the centre of the fourth run" [expr {$moved * 1e3}]]
 }
 
-# every parameter of the model and the figures that come with them
+# every parameter of the model and the figures that come with them. the threshold and the
+# residual run are those of code 00.
 proc blocks::parameters {} {
     variable vref
     set parameters [blocks::ratios]
@@ -224,6 +237,9 @@ proc blocks::report {parameters} {
         puts [format "rail_ratio = %.6f" $RailRatio]
         puts [format "rail_ratio_hyst = %.6f" $RailRatioHyst]
         puts [format "ref_ratio = %.6f" $RefRatio]
+        puts [format "ref_ratio_01 = %.6f" $RefRatio01]
+        puts [format "ref_ratio_10 = %.6f" $RefRatio10]
+        puts [format "ref_ratio_11 = %.6f" $RefRatio11]
         puts [format "vth_ratio_v = %.6f" $vth_ratio]
         puts [format "preamp_gain = %.2f" $Gain]
         puts [format "latch_offset_mv = %.4f" [expr {$LatchOffset * 1e3}]]

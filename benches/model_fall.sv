@@ -10,12 +10,13 @@ module model_fall;
   real  vcore, vref = 0.6;
   real  ramp_time[$], ramp_value[$];
 
-  // noise off and hysteresis held released, as in the fall deck
+  // noise off, hysteresis held released and code 00, as in the fall deck
   resaz_front #(
     .RailRatio(RailRatio), .RailRatioHyst(RailRatioHyst), .RefRatio(RefRatio),
+    .RefRatio01(RefRatio01), .RefRatio10(RefRatio10), .RefRatio11(RefRatio11),
     .Residual(Residual), .Noise(0.0), .Gain(Gain), .LatchOffset(LatchOffset)
   ) front (
-    .clk, .vcore, .vref, .hyst(1'b0), .dec
+    .clk, .vcore, .vref, .hyst(1'b0), .thr(2'b00), .dec
   );
 
   function automatic real rail_at(real time_s);

@@ -11,17 +11,19 @@ module model_falsetrip;
 
   resaz_model #(
     .RailRatio(RailRatio), .RailRatioHyst(RailRatioHyst), .RefRatio(RefRatio),
+    .RefRatio01(RefRatio01), .RefRatio10(RefRatio10), .RefRatio11(RefRatio11),
     .Residual(Residual), .Noise(Noise), .Gain(Gain), .LatchOffset(LatchOffset), .Seed(Seed)
   ) monitor (
-    .clk, .vcore, .vref, .por, .dec, .rst_n, .hyst
+    .clk, .vcore, .vref, .por, .thr(2'b00), .dec, .rst_n, .hyst
   );
 
   // the same front end with noise off, to check the threshold it is given
   resaz_front #(
     .RailRatio(RailRatio), .RailRatioHyst(RailRatioHyst), .RefRatio(RefRatio),
+    .RefRatio01(RefRatio01), .RefRatio10(RefRatio10), .RefRatio11(RefRatio11),
     .Residual(Residual), .Noise(0.0), .Gain(Gain), .LatchOffset(LatchOffset)
   ) probe (
-    .clk, .vcore(probe_rail), .vref, .hyst(1'b0), .dec(probe_dec)
+    .clk, .vcore(probe_rail), .vref, .hyst(1'b0), .thr(2'b00), .dec(probe_dec)
   );
 
   task automatic clock();

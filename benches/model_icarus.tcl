@@ -1,7 +1,8 @@
 # the real-number model in Icarus, with the parameters that the block runs wrote
 
 namespace eval icarus {
-    variable names {RailRatio RailRatioHyst RefRatio Residual Noise Gain LatchOffset}
+    variable names {RailRatio RailRatioHyst RefRatio RefRatio01 RefRatio10 RefRatio11 Residual Noise
+        Gain LatchOffset}
 }
 
 # both testbenches include this file

@@ -39,13 +39,15 @@ vp2 p2 0 @VDD@
 vhs hs 0 0
 vhc hc 0 @VDD@
 
+* groups A and B are driven by p1 and p2, code 00
+
 * capacitances, whole front end with out held at ac ground by the dc-open chold
 ibias_c vdda ibias_c 1u
 rbias_c vdda ibias_c 50meg
 rvref_c vref_source vref_c 1k
 rvcore_c vcore_source vcore_c 1
 itop 0 top_c dc 0 ac 0
-xsampler_c 0 vcore_c vref_c top_c p1 p2 hs hc sampler
+xsampler_c 0 vcore_c vref_c top_c p1 p2 hs hc p1 p2 p1 p2 sampler
 xpreamp_c vdda 0 ibias_c vref_c top_c out_c p1e p1eb preamp
 lhold_c out_c top_c 1e9
 chold_c out_c 0 1
@@ -54,7 +56,7 @@ chold_c out_c 0 1
 rvref_a vref_source vref_a 1k
 iarray 0 top_a dc 0 ac 1
 rtop_a top_a vref_a 1g
-xsampler_a 0 vcore_a vref_a top_a p1 p2 hs hc sampler
+xsampler_a 0 vcore_a vref_a top_a p1 p2 hs hc p1 p2 p1 p2 sampler
 vvcore_a vcore_a 0 1.08
 
 * preamp noise. the array is a plain capacitor here so that its switches stay out

@@ -35,7 +35,8 @@ rp1eb 0 p1eb 1k
 rp2 0 p2 1k
 rhc 0 hc 1k
 
-xsampler 0 vcore vref top p1 p2 hs hc sampler
+* groups A and B with the reference units, code 00
+xsampler 0 vcore vref top p1 p2 hs hc p1 p2 p1 p2 sampler
 xpreamp vdda 0 ibias vref_amp top out p1e p1eb preamp
 
 * the latch as load, vaz switch closed and strobe low as in phase 1
@@ -54,8 +55,8 @@ xprobe vdda 0 ibias_probe vref top_probe out_probe p1e p1eb preamp
 * clock edge, and p1e does not depend on the flop
 vclkgen_clk clkgen_source 0 pulse(0 {vdd} 100n 5n 5n 495n 1u)
 rclkgen_clk clkgen_source clkgen_clk 1k
-xclkgen vdda 0 clkgen_clk 0 clkgen_p1 clkgen_p1e clkgen_p1eb clkgen_p2 clkgen_hs clkgen_hc
-+ clkgen_strobe clkgen_ck clkgen_ckb clkgen_loaded
+xclkgen vdda 0 clkgen_clk 0 0 0 clkgen_p1 clkgen_p1e clkgen_p1eb clkgen_p2 clkgen_hs clkgen_hc
++ clkgen_aref clkgen_avss clkgen_bref clkgen_bvss clkgen_strobe clkgen_ck clkgen_ckb clkgen_loaded
 
 .save v(top) v(vref_amp) i(vtop_probe) v(clkgen_p1e)
 

@@ -21,7 +21,11 @@ vunit unit 0 pulse(0 1 0.5u 5n 5n 495n 1u)
 bclk clk_src 0 v=v(unit)*v(vdda)
 rclk clk_src clk 1k
 
-xdut vdda vddl 0 clk vcore vref ibias rst_n resaz
+* threshold code 00, the chip register's reset value
+vthr0 thr_l0 0 0
+vthr1 thr_l1 0 0
+
+xdut vdda vddl 0 clk vcore vref ibias thr_l0 thr_l1 rst_n resaz
 xload rst_buf rst_n vddl 0 sg13g2_buf_1
 
 * a rail at 1.088 V lies below the rising threshold, so reset must never be released

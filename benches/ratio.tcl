@@ -14,6 +14,7 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
 set vdd $env(SIGNOFF_VDD)
 set vref 0.6
 set ideal [expr {126.0 / 70.0 * $vref}]
+set codes {01 10 11}
 
 # coupling from top to each bottom-plate group outside the units and to each switch drive,
 # summed from the netlist's plain capacitors. the units are cap_cmim instances and are not
@@ -25,7 +26,8 @@ proc coupling {netlist} {
     set text [string map {"\n+" " "} $text]
 
     set seen {}
-    set total {bottom_rail 0.0 bottom_hyst 0.0 bottom_ref 0.0 p1 0.0 p2 0.0 hs 0.0 hc 0.0}
+    set total {bottom_rail 0.0 bottom_hyst 0.0 bottom_ref 0.0 bottom_a 0.0 bottom_b 0.0
+        p1 0.0 p2 0.0 hs 0.0 hc 0.0 aref 0.0 avss 0.0 bref 0.0 bvss 0.0}
     foreach line [split $text \n] {
         set fields [regexp -all -inline {\S+} [string tolower $line]]
         if {[llength $fields] < 3 || [string index [lindex $fields 0] 0] in {* .}} {
@@ -64,9 +66,24 @@ proc spice_value {text} {
     return [expr {$number * [dict get $scale $suffix]}]
 }
 
+# reference runs of the other codes. a parked group is held on its vss switch: it sits on
+# vref in the circuit, and either is an ac ground.
+set code_runs {}
+foreach code $codes {
+    lassign [split $code ""] park_b park_a
+    foreach {group parked} [list a $park_a b $park_b] {
+        append code_runs "alter v${group}ref dc=[expr {$parked ? 0 : $vdd}]\n"
+        append code_runs "alter v${group}vss dc=[expr {$parked ? $vdd : 0}]\n"
+    }
+    append code_runs "ac lin 1 10k 10k\n"
+    append code_runs "let reference_gain_$code = mag(v(top))\n"
+    append code_runs "print reference_gain_$code\n"
+}
+
 # top held near its autozero level through 1 Tohm; at 10 kHz that is 250000 times the
 # array's own impedance, and it loads both phases alike
-set deck [string map [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) @VDD@ $vdd @VREF@ $vref] {sampler charge ratio
+set deck [string map [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) @VDD@ $vdd @VREF@ $vref \
+    @CODES@ $code_runs] {sampler charge ratio
 .include "@HEADER@"
 .include "@NETLIST@"
 
@@ -76,20 +93,29 @@ vp1 p1 0 @VDD@
 vp2 p2 0 0
 vhs hs 0 @VDD@
 vhc hc 0 0
+varef aref 0 @VDD@
+vavss avss 0 0
+vbref bref 0 @VDD@
+vbvss bvss 0 0
 vhold hold 0 @VREF@
 rhold hold top 1e12
-xsampler 0 vcore vref top p1 p2 hs hc sampler
+xsampler 0 vcore vref top p1 p2 hs hc aref avss bref bvss sampler
 
 .control
 ac lin 1 10k 10k
 let reference_gain = mag(v(top))
 print reference_gain
+@CODES@
 alter vvref acmag=0
 alter vvcore acmag=1
 alter vp1 dc=0
 alter vp2 dc=@VDD@
 alter vhs dc=0
 alter vhc dc=@VDD@
+alter varef dc=0
+alter vavss dc=@VDD@
+alter vbref dc=0
+alter vbvss dc=@VDD@
 ac lin 1 10k 10k
 let rail_gain = mag(v(top))
 print rail_gain
@@ -107,6 +133,9 @@ if {[catch {
     set reference_gain [bench::logged $log reference_gain]
     set rail_gain [bench::logged $log rail_gain]
     set rail_gain_hyst [bench::logged $log rail_gain_hyst]
+    foreach code $codes {
+        set reference_gain_$code [bench::logged $log reference_gain_$code]
+    }
 } message]} {
     fail $message
 }
@@ -117,17 +146,25 @@ puts [format "rail_gain_hyst = %.6f" $rail_gain_hyst]
 puts [format "reference_gain = %.6f" $reference_gain]
 puts [format "threshold_v = %.6f" $threshold]
 puts [format "ratio_err_mv = %.4f" [expr {1e3 * ($threshold - $ideal)}]]
+foreach code $codes {
+    set gain [set reference_gain_$code]
+    set code_threshold [expr {$vref * $gain / $rail_gain}]
+    set code_ideal [expr {(126 - 7 * [scan $code %b]) / 70.0 * $vref}]
+    puts [format "reference_gain_%s = %.6f" $code $gain]
+    puts [format "threshold_%s_v = %.6f" $code $code_threshold]
+    puts [format "ratio_err_%s_mv = %.4f" $code [expr {1e3 * ($code_threshold - $code_ideal)}]]
+}
 
 set capacitance [coupling $env(SIGNOFF_NETLIST)]
-foreach group {rail hyst ref} {
+foreach group {rail hyst ref a b} {
     puts [format "top_%s_ff = %.4f" $group [expr {[dict get $capacitance bottom_$group] * 1e15}]]
 }
 
-# after p1e falls p1 and hs fall and p2 and hc rise, with hysteresis released; a charge q on
-# top moves the threshold by q/C_R
+# after p1e falls p1, hs, aref and bref fall and p2, hc, avss and bvss rise, with hysteresis
+# released and code 00; a charge q on top moves the threshold by q/C_R
 set rail_cap 1.4e-12
 set sum 0.0
-foreach {drive sign} {p1 -1 p2 1 hs -1 hc 1} {
+foreach {drive sign} {p1 -1 p2 1 hs -1 hc 1 aref -1 avss 1 bref -1 bvss 1} {
     set value [dict get $capacitance $drive]
     set shift [expr {$sign * $value * $vdd / $rail_cap * 1e3}]
     set sum [expr {$sum + $shift}]

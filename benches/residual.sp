@@ -26,8 +26,12 @@ rcore core_src vcore 1
 vhyst hyst_src 0 0
 rhyst hyst_src hyst 1k
 
-xclock vdda 0 clk hyst p1 p1e p1eb p2 hs hc strobe ck ckb clkgen
-xarray 0 vcore vref top p1 p2 hs hc sampler
+* threshold code 00
+rthr0 0 thr0 1k
+rthr1 0 thr1 1k
+
+xclock vdda 0 clk hyst thr0 thr1 p1 p1e p1eb p2 hs hc aref avss bref bvss strobe ck ckb clkgen
+xarray 0 vcore vref top p1 p2 hs hc aref avss bref bvss sampler
 xamp vdda 0 ibias vref top out p1e p1eb preamp
 xcomp vdda 0 out p1e p1eb strobe dec decb latch
 
@@ -51,6 +55,12 @@ xw10 decb 0 cparasitic c=5f
 xw11 ck 0 cparasitic c=10f
 xw12 ckb 0 cparasitic c=10f
 xw17 hyst 0 cparasitic c=10f
+xw19 aref 0 cparasitic c=15f
+xw20 avss 0 cparasitic c=15f
+xw21 bref 0 cparasitic c=15f
+xw22 bvss 0 cparasitic c=15f
+xw25 thr0 0 cparasitic c=10f
+xw26 thr1 0 cparasitic c=10f
 
 .control
 tran 5n 14.6u

@@ -1,4 +1,4 @@
-resaz whole circuit, rail stepping from 1.2 to 1.0 V in 1 us
+resaz whole circuit, rail stepping from 1.2 to 1.0 V in 1 us, then the threshold code lowered and raised again
 .include ../cells/resaz.spice
 .include sg13g2_stdcell.spice
 .lib cornerMOShv.lib mos_tt
@@ -11,11 +11,29 @@ resaz whole circuit, rail stepping from 1.2 to 1.0 V in 1 us
 vcore core_src 0 pwl(0 1.2 13.2u 1.2 14.2u 1.0)
 rcore core_src vcore 1
 
-xdut vdda vddl 0 clk vcore vref ibias rst_n resaz
+* with reset asserted at 1.0 V the code goes to 11 (0.900 V) at 20.25 us and back to 00
+* (1.080 V) at 30.25 us, both in mid phase 2
+vthr thr_src 0 pwl(0 0 20.25u 0 20.255u {vddl} 30.25u {vddl} 30.255u 0)
+rthr0 thr_src thr_l0 1k
+rthr1 thr_src thr_l1 1k
+
+xdut vdda vddl 0 clk vcore vref ibias thr_l0 thr_l1 rst_n resaz
 xload rst_buf rst_n vddl 0 sg13g2_buf_1
 
-.tran 5n 21u
-.meas tran released find v(rst_n) at=13.1u
-.meas tran asserted when v(rst_n)={vddl/2} fall=last
-.meas tran delay_us param='(asserted-13.2u)*1e6'
+.csparam logic_half={vddl/2}
+
+* RST_N's first fall after each step counts, so a power-up glitch can't stand in for it
+.control
+tran 5n 35.5u
+meas tran released find v(rst_n) at=13.1u
+meas tran asserted when v(rst_n)=$&logic_half fall=1 td=13.2u
+let delay_us = (asserted-13.2u)*1e6
+meas tran level_released find v(rst_n) at=30.2u
+meas tran level_asserted when v(rst_n)=$&logic_half fall=1 td=30.25u
+let level_delay_us = (level_asserted-30.25u)*1e6
+print delay_us level_delay_us
+rusage time
+linearize v(vcore) v(thr_l1) v(rst_n)
+write step.raw v(vcore) v(thr_l1) v(rst_n)
+.endc
 .end

@@ -1,4 +1,4 @@
-.subckt clkgen VDDA VSS clk hyst p1 p1e p1eb p2 hs hc strobe ck ckb
+.subckt clkgen VDDA VSS clk hyst thr0 thr1 p1 p1e p1eb p2 hs hc aref avss bref bvss strobe ck ckb
 
 * input buffer
 xn0 clkn clk VSS VSS sg13_hv_nmos w=0.3u l=0.45u $ minimum, keeps the load on the 1k source low
@@ -98,5 +98,65 @@ xn35 hc p2n VSS VSS sg13_hv_nmos w=0.3u l=0.45u $ 30 fF load
 xn36 hc hon VSS VSS sg13_hv_nmos w=0.3u l=0.45u $ 30 fF load
 xp35 nors p2n VDDA VDDA sg13_hv_pmos w=1.2u l=0.4u $ series pair, 30 fF load
 xp36 hc hon nors VDDA sg13_hv_pmos w=1.2u l=0.4u $ series pair, 30 fF load
+
+* group a flop, master
+xn37 amaster p1n thr0 VSS sg13_hv_nmos w=0.3u l=0.45u $ minimum gate
+xp37 amaster p1i thr0 VDDA sg13_hv_pmos w=0.3u l=0.4u $ minimum gate
+xn38 amastern amaster VSS VSS sg13_hv_nmos w=0.3u l=0.45u $ minimum
+xp38 amastern amaster VDDA VDDA sg13_hv_pmos w=0.6u l=0.4u $ minimum
+xn39 amasterk amastern VSS VSS sg13_hv_nmos w=0.3u l=1u $ weak keeper
+xp39 amasterk amastern VDDA VDDA sg13_hv_pmos w=0.3u l=1u $ weak keeper
+xn40 amaster p1i amasterk VSS sg13_hv_nmos w=0.3u l=0.45u $ minimum gate
+xp40 amaster p1n amasterk VDDA sg13_hv_pmos w=0.3u l=0.4u $ minimum gate
+
+* group a flop, slave
+xn41 aparkb p1i amastern VSS sg13_hv_nmos w=0.3u l=0.45u $ minimum gate
+xp41 aparkb p1n amastern VDDA sg13_hv_pmos w=0.3u l=0.4u $ minimum gate
+xn42 apark aparkb VSS VSS sg13_hv_nmos w=0.3u l=0.45u $ minimum
+xp42 apark aparkb VDDA VDDA sg13_hv_pmos w=0.6u l=0.4u $ minimum
+xn43 aparkk apark VSS VSS sg13_hv_nmos w=0.3u l=1u $ weak keeper
+xp43 aparkk apark VDDA VDDA sg13_hv_pmos w=0.3u l=1u $ weak keeper
+xn44 aparkb p1n aparkk VSS sg13_hv_nmos w=0.3u l=0.45u $ minimum gate
+xp44 aparkb p1i aparkk VDDA sg13_hv_pmos w=0.3u l=0.4u $ minimum gate
+
+* group a switch drives
+xn45 aref p1n nandaref VSS sg13_hv_nmos w=0.6u l=0.45u $ series pair, 30 fF load
+xn46 nandaref aparkb VSS VSS sg13_hv_nmos w=0.6u l=0.45u $ series pair, 30 fF load
+xp45 aref p1n VDDA VDDA sg13_hv_pmos w=0.6u l=0.4u $ 30 fF load
+xp46 aref aparkb VDDA VDDA sg13_hv_pmos w=0.6u l=0.4u $ 30 fF load
+xn47 avss p2n VSS VSS sg13_hv_nmos w=0.3u l=0.45u $ 30 fF load
+xn48 avss apark VSS VSS sg13_hv_nmos w=0.3u l=0.45u $ 30 fF load
+xp47 noravss p2n VDDA VDDA sg13_hv_pmos w=1.2u l=0.4u $ series pair, 30 fF load
+xp48 avss apark noravss VDDA sg13_hv_pmos w=1.2u l=0.4u $ series pair, 30 fF load
+
+* group b flop, master
+xn49 bmaster p1n thr1 VSS sg13_hv_nmos w=0.3u l=0.45u $ same as group a
+xp49 bmaster p1i thr1 VDDA sg13_hv_pmos w=0.3u l=0.4u $ same as group a
+xn50 bmastern bmaster VSS VSS sg13_hv_nmos w=0.3u l=0.45u $ same as group a
+xp50 bmastern bmaster VDDA VDDA sg13_hv_pmos w=0.6u l=0.4u $ same as group a
+xn51 bmasterk bmastern VSS VSS sg13_hv_nmos w=0.3u l=1u $ same as group a
+xp51 bmasterk bmastern VDDA VDDA sg13_hv_pmos w=0.3u l=1u $ same as group a
+xn52 bmaster p1i bmasterk VSS sg13_hv_nmos w=0.3u l=0.45u $ same as group a
+xp52 bmaster p1n bmasterk VDDA sg13_hv_pmos w=0.3u l=0.4u $ same as group a
+
+* group b flop, slave
+xn53 bparkb p1i bmastern VSS sg13_hv_nmos w=0.3u l=0.45u $ same as group a
+xp53 bparkb p1n bmastern VDDA sg13_hv_pmos w=0.3u l=0.4u $ same as group a
+xn54 bpark bparkb VSS VSS sg13_hv_nmos w=0.3u l=0.45u $ same as group a
+xp54 bpark bparkb VDDA VDDA sg13_hv_pmos w=0.6u l=0.4u $ same as group a
+xn55 bparkk bpark VSS VSS sg13_hv_nmos w=0.3u l=1u $ same as group a
+xp55 bparkk bpark VDDA VDDA sg13_hv_pmos w=0.3u l=1u $ same as group a
+xn56 bparkb p1n bparkk VSS sg13_hv_nmos w=0.3u l=0.45u $ same as group a
+xp56 bparkb p1i bparkk VDDA sg13_hv_pmos w=0.3u l=0.4u $ same as group a
+
+* group b switch drives
+xn57 bref p1n nandbref VSS sg13_hv_nmos w=0.6u l=0.45u $ same as group a
+xn58 nandbref bparkb VSS VSS sg13_hv_nmos w=0.6u l=0.45u $ same as group a
+xp57 bref p1n VDDA VDDA sg13_hv_pmos w=0.6u l=0.4u $ same as group a
+xp58 bref bparkb VDDA VDDA sg13_hv_pmos w=0.6u l=0.4u $ same as group a
+xn59 bvss p2n VSS VSS sg13_hv_nmos w=0.3u l=0.45u $ same as group a
+xn60 bvss bpark VSS VSS sg13_hv_nmos w=0.3u l=0.45u $ same as group a
+xp59 norbvss p2n VDDA VDDA sg13_hv_pmos w=1.2u l=0.4u $ same as group a
+xp60 bvss bpark norbvss VDDA sg13_hv_pmos w=1.2u l=0.4u $ same as group a
 
 .ends clkgen

@@ -7,9 +7,9 @@
 .include lvlup.spice
 .include seq.spice
 
-.subckt resaz VDDA VDDL VSS clk vcore vref ibias rst_n
-xclock VDDA VSS clk hyst p1 p1e p1eb p2 hs hc strobe ck ckb clkgen
-xarray VSS vcore vref top p1 p2 hs hc sampler
+.subckt resaz VDDA VDDL VSS clk vcore vref ibias thr_l0 thr_l1 rst_n
+xclock VDDA VSS clk hyst thr0 thr1 p1 p1e p1eb p2 hs hc aref avss bref bvss strobe ck ckb clkgen
+xarray VSS vcore vref top p1 p2 hs hc aref avss bref bvss sampler
 xamp VDDA VSS ibias vref top out p1e p1eb preamp
 xcomp VDDA VSS out p1e p1eb strobe dec decb latch
 xdecl VDDA VDDL VSS dec decb dec_l xdown
@@ -17,6 +17,8 @@ xclkl VDDA VDDL VSS ckb ck clk_l xdown
 xreset VDDA VDDL VSS por_l por
 xlogic VDDL VSS clk_l dec_l por_l rst_n hyst_l seq
 xhyst VDDA VDDL VSS hyst_l hyst lvlup
+xthr0 VDDA VDDL VSS thr_l0 thr0 lvlup
+xthr1 VDDA VDDL VSS thr_l1 thr1 lvlup
 
 * wire loads, 0.1 fF/um of Metal2 over the lengths expected beside the array
 xw1 p1 VSS cparasitic c=15f $ clkgen to the switch row, 150 um
@@ -37,4 +39,12 @@ xw15 por_l VSS cparasitic c=10f $ por to the sequencer, 100 um
 xw16 hyst_l VSS cparasitic c=5f $ sequencer to lvlup, 50 um
 xw17 hyst VSS cparasitic c=10f $ lvlup to clkgen, 100 um
 xw18 rst_n VSS cparasitic c=20f $ to the block edge, 200 um
+xw19 aref VSS cparasitic c=15f $ same run as p1
+xw20 avss VSS cparasitic c=15f $ same run as p2
+xw21 bref VSS cparasitic c=15f $ same run as p1
+xw22 bvss VSS cparasitic c=15f $ same run as p2
+xw23 thr_l0 VSS cparasitic c=20f $ from the block edge to lvlup, 200 um
+xw24 thr_l1 VSS cparasitic c=20f $ beside thr_l0
+xw25 thr0 VSS cparasitic c=10f $ lvlup to clkgen, 100 um
+xw26 thr1 VSS cparasitic c=10f $ beside thr0
 .ends resaz

@@ -15,6 +15,11 @@ A sequencer in the logic domain asserts RST_N after two consecutive low decision
 releases it after eight consecutive high ones. A self-biased power-on reset holds RST_N
 until VDDA and VDDL are high enough for the monitor to take over.
 
+A 2-bit code thr_l[1:0] from the logic domain lowers the falling threshold to 1.020, 0.960
+or 0.900 V, 90% of the rail's lower set points, for a rail that is scaled with the core's
+clock. Code 00 is the 1.080 V threshold above, and every figure is given at code 00 unless a
+code is named.
+
 Block diagram
 -------------
 
@@ -22,12 +27,13 @@ Block diagram
 
    VDDA domain                                                       VDDL domain
 
-   CLK ─► clkgen ─► p1 p2 p1e p1eb hs hc strobe ck
+   CLK ─► clkgen ─► p1 p2 p1e p1eb hs hc aref avss bref bvss strobe ck
    VCORE ─► sampler ─ top ─► preamp ─ out ─► latch ─ dec ─► xdown ─┐
    VREF ──►                    ▲ IBIAS                              ├─► seq ─► RST_N
    clkgen ck ───────────────────────────────────────────► xdown ───┤     │
    por (VDDA and VDDL sense) ─────────────────────────────────────┘     │
    clkgen hyst ◄─ lvlup ◄──────────────────────────────────────── hyst_l ┘
+   clkgen thr1 thr0 ◄─ 2 x lvlup ◄────────────────────────────────── thr_l[1:0] (pins)
 
 .. list-table:: Blocks
    :header-rows: 1
@@ -38,9 +44,10 @@ Block diagram
    * - clkgen
      - two non-overlapping phases with at least 15 ns gaps, an early phase p1e that opens
        the autozero switches first, the strobe on CLK rising, and the hysteresis control
-       retimed on p1 rising
+       and the threshold code retimed on p1 rising
    * - sampler
-     - 196 units of 20 fF in common centroid with a dummy ring, bottom-plate switches
+     - 196 units of 20 fF in common centroid with a dummy ring, bottom-plate switches, two
+       reference groups of 7 and 14 units that the threshold code parks
    * - preamp
      - five-transistor OTA with a PMOS pair and a 14 uA tail, closed in unity gain in phase 1
    * - latch
@@ -83,6 +90,9 @@ Pins
    * - IBIAS
      - input
      - 1 uA bias current, sunk by the preamp from a source fed by VDDA
+   * - thr_l[1:0]
+     - input
+     - threshold code in the VDDL domain, 00 at the chip register's reset (see Threshold set)
    * - RST_N
      - output
      - active-low reset in the VDDL domain
@@ -451,10 +461,15 @@ Sampler layout
 
 .. image:: sampler_layout.png
 
-The sampler is 96.75 by 105.75 um. It passes the kit's DRC and LVS, and its extracted
-netlist is simulated in every bench that holds it. The top plate couples 0.54 fF a unit to
-its own group's bottom plate outside the units, in the proportion of the unit counts, so
-the ratio holds.
+The sampler is 96.75 by 111.15 um. It passes the kit's DRC and LVS, and its extracted
+netlist is simulated in every bench that holds it. Group B of the threshold set is one unit
+in every row and every column, point-symmetric about the centre, and group A is the unit
+beside the centre and three point-symmetric pairs. Each group has its own Metal4 trunk
+under the plates, its own bus below the array and its own switch pair in the row of ten
+switches. The top plate couples 0.542 fF a unit to its own group's bottom plate outside the
+units (0.546 fF in group A), in the proportion of the unit counts, so the ratio of every
+code holds (ratio bench, signoff/sampler.toml, -0.012 to 0.003 mV at the rail over the
+codes and corners).
 
 Comparator layout
 -----------------

@@ -4,10 +4,10 @@ Design review
 The findings of the design review of the plan (R1 to R9), two cases from a second
 reading of the plan and the specification (C1 and C2), the findings of the review of
 the layout, model and logic sections (L1 to L5) and those of the review of the model
-repair and the comparator layout (M1 to M5) are listed with the case that failed, its
-severity, the fix and the test or run that covers it. The findings of the reviews of the
-threshold set (T1 to T3) and of the analog macro (N1 to N4) concern parts that are not
-built yet and have no test or run yet.
+repair and the comparator layout (M1 to M5) and those of the review of the threshold set
+(T1 to T3) are listed with the case that failed, its severity, the fix and the test or run
+that covers it. The findings of the review of the analog macro (N1 to N4) concern a part
+that is not built yet and have no test or run yet.
 
 .. list-table::
    :header-rows: 1
@@ -213,3 +213,35 @@ built yet and have no test or run yet.
        and counts settle_taus in the p1e high time it measures at the same corner.
      - pm bench, every corner (row preamp_settling); make crossings (runs/crossings.txt),
        where fast with wcs passives is the least at 9.04
+   * - T1
+     - The planted fault that parks group A while thr[0] is low puts the threshold at code
+       00 at 1.020 V, below the whole fall window, so the fall bench ends with no
+       falling threshold and signoff records an error, which is no catch. A level run at
+       code 01 ends the same way.
+     - sign-off fails on a good design
+     - The clkgen bench steps thr through the four codes as it steps hyst, checks each
+       group's drives in both phases and that a change waits for the next rising p1, and
+       prints park_ok. The fault is aimed at that row.
+     - row park_ok of signoff/resaz.toml, every corner, and its planted fault
+       group_a_park_inverted (park_ok 0 at every corner)
+   * - T2
+     - A hysteresis row that read only the rising threshold had to subtract the nominal
+       level, since benches share no results. A good circuit whose falling threshold lies
+       5.5 mV low at code 11 would then fail it.
+     - a good circuit fails its row
+     - One chain run a code and corner finds the falling threshold with hysteresis
+       released, then holds hysteresis on and finds the rising threshold, and prints
+       vfall_v, vrise_v and hyst_mv from that one run.
+     - level bench at codes 01, 10 and 11, every corner (rows level_threshold_01,
+       level_threshold_10, level_threshold_11 and level_hysteresis), and at code 11 in
+       the mismatch run (row level_mismatch)
+   * - T3
+     - Separate fall and rise runs and a mode-change bench with its own power-up added 8 to
+       10 minutes of CI.
+     - CI time at risk
+     - Both level rows read one run, whose rising window starts 8 mV above the falling
+       threshold, less than the least hysteresis the row admits. The code change rides on
+       the step bench after its rail step, and the step bench takes the first fall of
+       RST_N after each step.
+     - step bench, every corner (rows reset_delay, level_change_released and
+       level_change); the README's bench-time table and CI time

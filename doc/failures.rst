@@ -308,3 +308,11 @@ and the first CI run with the extracted preamp reported the fault as not caught.
 is now made in the schematic and in layout/preamp.py alike, as a designer would make it, so
 LVS still matches, and the frontend bench's injection row reads -3.3 to -5.6 mV over the
 corners.
+
+Every model decision unknown once the threshold code was added
+--------------------------------------------------------------
+
+With the threshold code added to the real-number model, every decision was x. The model
+tested ``$isunknown({hyst_applied, thr_applied})``, and Icarus 13 returns 1 for such a
+concatenation of variables even when every bit is known. Each variable is now tested in its
+own ``$isunknown`` call.

@@ -17,21 +17,30 @@ STRAP = (0.98, 2.62)
 STUB = 1.44
 STRIP = (4.45, 4.75)
 SHIELD = (3.95, 5.25)
-TRUNK = {"R": (-0.35, 0.25), "H": (0.5, 0.8), "F": (3.35, 3.95)}
+TRUNK = {"R": (-0.35, 0.25), "H": (0.5, 0.8), "A": (1.45, 1.75), "B": (2.4, 2.7), "F": (3.35, 3.95)}
 TRUNK_VIAS = (1.2, 2.4)
-BOTTOM_NET = {"R": "bottom_rail", "H": "bottom_hyst", "F": "bottom_ref"}
+BOTTOM_NET = {"R": "bottom_rail", "H": "bottom_hyst", "F": "bottom_ref", "A": "bottom_a", "B": "bottom_b"}
 
 RAIL_BUS = (-3.5, -2.9)
 REF_BUS = (-4.7, -4.1)
-HYST_LINE = (-5.9, -5.3)
+A_BUS = (-5.9, -5.3)
+B_BUS = (-7.1, -6.5)
+HYST_LINE = (-8.3, -7.7)
 EXIT_ROW = 8
 
-SWITCHES = ["xsw_ref_vref", "xsw_ref_vss", "xsw_rail_vss", "xsw_rail_vcore", "xsw_hyst_vss", "xsw_hyst_vcore"]
+SWITCHES = ["xsw_ref_vref", "xsw_ref_vss", "xsw_rail_vss", "xsw_rail_vcore", "xsw_hyst_vss", "xsw_hyst_vcore",
+            "xsw_a_vref", "xsw_a_vss", "xsw_b_vref", "xsw_b_vss"]
 SWITCH_X = 31.0
-SWITCH_Y = -10.5
+SWITCH_Y = -12.9
 SWITCH_PITCH = 3.0
 MAX_SWITCH_WIDTH = 2.3
 GATE_BUS = {"p1": (-1.8, -1.4), "p2": (-2.6, -2.2), "hs": (-1.8, -1.4), "hc": (-2.6, -2.2)}
+GATE_DROP = -1.0
+GATE_DROP_X = (0.65, 0.95)
+SOURCE_LINE = {"vref": -1.0, "vcore": -2.0}
+PORT_DROP = 3.0
+PORT_STAGGER = 1.5
+GROUP_COUNT = {"R": 69, "H": 1, "F": 105, "A": 7, "B": 14}
 
 def microns(text):
     match = re.fullmatch(r"([0-9.]+)u", text)
@@ -53,7 +62,7 @@ def read_netlist(path):
     for line in lines:
         if not line.startswith("* map ") or line.startswith("* map rows"):
             continue
-        match = re.fullmatch(r"\* map (\d\d)((?: [DRHF]){%d})" % FRAME, line)
+        match = re.fullmatch(r"\* map (\d\d)((?: [DRHFAB]){%d})" % FRAME, line)
         if not match:
             fail(f"malformed map line: {line!r}")
         row = int(match.group(1))
@@ -69,8 +78,9 @@ def read_netlist(path):
             ring = row in (0, FRAME - 1) or column in (0, FRAME - 1)
             if (grid[row][column] == "D") != ring:
                 fail(f"map unit {row:02d} {column:02d} is {grid[row][column]}, the dummies must be the outer ring")
-    if sum(line.count("H") for line in grid) != 1:
-        fail("the map must hold one hysteresis unit")
+    counts = {kind: sum(line.count(kind) for line in grid) for kind in GROUP_COUNT}
+    if counts != GROUP_COUNT:
+        fail(f"map groups {counts}, expected {GROUP_COUNT}")
 
     units = {}
     switches = {}
@@ -181,8 +191,8 @@ def draw_array(drawing, grid):
 
 def draw_trunks(drawing, grid):
     last = FRAME - 1
-    ends = {"R": RAIL_BUS, "F": REF_BUS, "H": HYST_LINE}
-    spans = {"R": [], "F": [], "H": []}
+    ends = {"R": RAIL_BUS, "F": REF_BUS, "A": A_BUS, "B": B_BUS, "H": HYST_LINE}
+    spans = {kind: [] for kind in ends}
 
     # metal4 trunks under the plates, dropping to metal3 under a vss metal4 shield at every row gap
     for column in range(1, last):
@@ -208,32 +218,36 @@ def draw_trunks(drawing, grid):
                     for offset in TRUNK_VIAS:
                         drawing.via("Via4", middle, y + offset)
 
-    # metal3 buses below the array
-    for kind in ("R", "F"):
-        left = min(span[0] for span in spans[kind])
-        right = max(span[1] for span in spans[kind])
-        drawing.rect("Metal3", left, ends[kind][0], right, ends[kind][1])
-    return spans["H"][0]
+    # metal3 buses below the array, drawn once the switch drains are known
+    buses = {}
+    for kind in ("R", "F", "A", "B"):
+        buses[kind] = (min(span[0] for span in spans[kind]), max(span[1] for span in spans[kind]))
+    return buses, spans["H"][0]
 
 
 def switch_origin(position):
     return SWITCH_X + position * SWITCH_PITCH, SWITCH_Y
 
 
-def draw_switches(drawing, switches, hyst_trunk):
+def draw_switches(drawing, switches, buses, hyst_trunk):
     for name in SWITCHES:
         sizes = switches[name]
         cell = drawing.device("nmosHV", w=sizes["w"], l=sizes["l"], ng="1")
         drawing.place(cell, *switch_origin(SWITCHES.index(name)))
 
     gate_of = {"xsw_ref_vref": "p1", "xsw_ref_vss": "p2", "xsw_rail_vss": "p1", "xsw_rail_vcore": "p2",
-               "xsw_hyst_vss": "hs", "xsw_hyst_vcore": "hc"}
+               "xsw_hyst_vss": "hs", "xsw_hyst_vcore": "hc", "xsw_a_vref": "aref", "xsw_a_vss": "avss",
+               "xsw_b_vref": "bref", "xsw_b_vss": "bvss"}
     source_of = {"xsw_ref_vref": "vref", "xsw_ref_vss": "VSS", "xsw_rail_vss": "VSS", "xsw_rail_vcore": "vcore",
-                 "xsw_hyst_vss": "VSS", "xsw_hyst_vcore": "vcore"}
-    drain_to = {"xsw_ref_vref": REF_BUS, "xsw_ref_vss": REF_BUS, "xsw_rail_vss": RAIL_BUS,
-                "xsw_rail_vcore": RAIL_BUS}
+                 "xsw_hyst_vss": "VSS", "xsw_hyst_vcore": "vcore", "xsw_a_vref": "vref", "xsw_a_vss": "VSS",
+                 "xsw_b_vref": "vref", "xsw_b_vss": "VSS"}
+    drain_to = {"xsw_ref_vref": "F", "xsw_ref_vss": "F", "xsw_rail_vss": "R", "xsw_rail_vcore": "R",
+                "xsw_a_vref": "A", "xsw_a_vss": "A", "xsw_b_vref": "B", "xsw_b_vss": "B"}
+    bus_height = {"R": RAIL_BUS, "F": REF_BUS, "A": A_BUS, "B": B_BUS}
     ring = (SWITCH_X - 2.5, SWITCH_Y - 4.5, SWITCH_X + len(SWITCHES) * SWITCH_PITCH + 1.5, SWITCH_Y + 3.9)
+    bottom = ring[1] - PORT_DROP
     gates = {}
+    drops = {}
     sources = {}
     drains = {}
 
@@ -248,25 +262,40 @@ def draw_switches(drawing, switches, hyst_trunk):
         drawing.rect("GatPoly", x + 0.34, y - 0.76, x + 0.34 + length, y - 0.18)
         drawing.rect("Cont", gate - 0.08, y - 0.66, gate + 0.08, y - 0.50)
         drawing.rect("Metal1", gate - 0.08, y - 0.71, gate + 0.08, y - 0.45)
-        bus = GATE_BUS[gate_of[name]]
-        middle = (bus[0] + bus[1]) / 2
-        drawing.rect("Metal1", gate - 0.08, y + middle, gate + 0.08, y - 0.71)
-        drawing.rect("Metal1", gate - 0.105, y + middle - 0.145, gate + 0.105, y + middle + 0.145)
-        drawing.via("Via1", gate, y + middle)
-        gates.setdefault(gate_of[name], []).append(gate)
+        if gate_of[name] in GATE_BUS:
+            bus = GATE_BUS[gate_of[name]]
+            middle = (bus[0] + bus[1]) / 2
+            drawing.rect("Metal1", gate - 0.08, y + middle, gate + 0.08, y - 0.71)
+            drawing.rect("Metal1", gate - 0.105, y + middle - 0.145, gate + 0.105, y + middle + 0.145)
+            drawing.via("Via1", gate, y + middle)
+            gates.setdefault(gate_of[name], []).append(gate)
+        else:
+            # group gates drop on metal3 beside the source, under the hs and hc lines and past the ring
+            left, right = x + GATE_DROP_X[0], x + GATE_DROP_X[1]
+            middle = (left + right) / 2
+            drawing.rect("Metal1", gate - 0.08, y + GATE_DROP, gate + 0.08, y - 0.71)
+            drawing.rect("Metal1", gate - 0.105, y + GATE_DROP - 0.145, gate + 0.105, y + GATE_DROP + 0.145)
+            drawing.via("Via1", gate, y + GATE_DROP)
+            drawing.rect("Metal2", gate - 0.145, y + GATE_DROP - 0.145, right, y + GATE_DROP + 0.145)
+            drawing.via("Via2", middle, y + GATE_DROP)
+            end = bottom - PORT_STAGGER * (len(drops) % 2)
+            drawing.rect("Metal3", left, end, right, y + GATE_DROP + 0.145)
+            drops[gate_of[name]] = (left, end, right)
 
         # drain up to its bus
         drawing.rect("Metal1", drain - 0.08, y, drain + 0.08, y + 2.79)
         drawing.rect("Metal1", drain - 0.105, y + 2.5, drain + 0.105, y + 2.79)
         drawing.via("Via1", drain, y + 2.645)
         if name in drain_to:
-            target = drain_to[name]
+            target = bus_height[drain_to[name]]
             drawing.rect("Metal2", drain - 0.15, y + 2.45, drain + 0.15, target[1])
             drawing.via("Via2", drain, sum(target) / 2)
+            span = buses[drain_to[name]]
+            buses[drain_to[name]] = (min(span[0], drain - 0.3), max(span[1], drain + 0.3))
         else:
             drawing.rect("Metal2", drain - 0.15, y + 2.45, drain + 0.15, y + 2.85)
 
-        # source down to the ring or to its port line
+        # source down to the ring or to its metal3 drop
         if source_of[name] == "VSS":
             drawing.rect("Metal1", x + 0.07, y - 4.0, x + 0.23, y)
         else:
@@ -278,12 +307,16 @@ def draw_switches(drawing, switches, hyst_trunk):
             drawing.rect("Metal3", x - 0.05, y - 3.5, x + 0.35, y - 3.1)
             sources.setdefault(source_of[name], []).append(x + 0.15)
 
+    # metal3 buses, wide enough to take every drain
+    for kind, span in buses.items():
+        drawing.rect("Metal3", span[0], bus_height[kind][0], span[1], bus_height[kind][1])
+
     # one thick oxide region over the whole row
     first, _ = switch_origin(0)
     last, _ = switch_origin(len(SWITCHES) - 1)
     drawing.rect("ThickGateOx", first - 0.57, SWITCH_Y - 0.95, last + 2.25, SWITCH_Y + MAX_SWITCH_WIDTH + 0.6)
 
-    # gate lines, p1 and p2 out to the left, hs and hc to the right
+    # gate lines, p1 and p2 out to the left, hs and hc to the right, the group gates down
     for gate, xs in gates.items():
         bus = GATE_BUS[gate]
         if gate in ("p1", "p2"):
@@ -292,16 +325,20 @@ def draw_switches(drawing, switches, hyst_trunk):
         else:
             drawing.rect("Metal2", min(xs) - 0.2, SWITCH_Y + bus[0], ring[2] + 1.5, SWITCH_Y + bus[1])
             drawing.port(gate, "Metal2", ring[2] + 1.0, SWITCH_Y + bus[0], ring[2] + 1.5, SWITCH_Y + bus[1])
+    for gate, (left, end, right) in drops.items():
+        drawing.port(gate, "Metal3", left, end, right, end + 0.6)
 
-    # vref and vcore out below the ring
-    bottom = ring[1] - 1.5
-    vref = sources["vref"][0]
-    drawing.rect("Metal3", vref - 0.2, bottom, vref + 0.2, SWITCH_Y - 3.1)
-    drawing.port("vref", "Metal3", vref - 0.2, bottom, vref + 0.2, bottom + 0.6)
-    vcore = sources["vcore"]
-    drawing.rect("Metal3", min(vcore) - 0.2, SWITCH_Y - 3.5, max(vcore) + 0.2, SWITCH_Y - 3.1)
-    drawing.rect("Metal3", vcore[0] - 0.2, bottom, vcore[0] + 0.2, SWITCH_Y - 3.1)
-    drawing.port("vcore", "Metal3", vcore[0] - 0.2, bottom, vcore[0] + 0.2, bottom + 0.6)
+    # vref and vcore sources joined on metal4 lines below the ring, each out on the drop of its
+    # first switch
+    for net, line in SOURCE_LINE.items():
+        xs = sources[net]
+        centre = ring[1] + line
+        drawing.rect("Metal4", min(xs) - 0.3, centre - 0.2, max(xs) + 0.3, centre + 0.2)
+        for index, x in enumerate(xs):
+            end = bottom if index == 0 else centre - 0.2
+            drawing.rect("Metal3", x - 0.15, end, x + 0.15, SWITCH_Y - 3.1)
+            drawing.via("Via3", x, centre)
+        drawing.port(net, "Metal3", xs[0] - 0.15, bottom, xs[0] + 0.15, bottom + 0.6)
 
     # hysteresis drains joined and lifted to the metal4 line from the trunk
     hyst = [drains["xsw_hyst_vss"], drains["xsw_hyst_vcore"]]
@@ -326,8 +363,8 @@ def main():
     load_kit()
     drawing = Drawing("sampler")
     draw_array(drawing, grid)
-    hyst_trunk = draw_trunks(drawing, grid)
-    draw_switches(drawing, switches, hyst_trunk)
+    buses, hyst_trunk = draw_trunks(drawing, grid)
+    draw_switches(drawing, switches, buses, hyst_trunk)
     drawing.write(output)
 
 

@@ -326,6 +326,22 @@ proc noise {out base} {
         ktc $ktc]
 }
 
+proc level_change {out base} {
+    set folder [run_folder $out step]
+    lassign [one_row $out level_change] where delay
+
+    set vectors [raw::read [file join $folder step.raw]]
+    set points {}
+    foreach time [raw::vector $vectors time] rail [raw::vector $vectors v(vcore)] \
+        code [raw::vector $vectors v(thr_l1)] reset [raw::vector $vectors v(rst_n)] {
+        lappend points [list [format %.5f [expr {$time * 1e6}]] [format %.5f $rail] [format %.5f $code] [format %.5f $reset]]
+    }
+    write_data $base [list $points]
+    write_settings $base [dict create \
+        run [run_label step $out $folder $where] \
+        delay [format %.3f $delay]]
+}
+
 # min, max and samples of a row of the locked specification
 proc limit {name key} {
     global root
@@ -397,8 +413,8 @@ if {[llength $argv] == 1 && [lindex $argv 0] eq "tree"} {
     puts $state
     exit 0
 }
-if {[llength $argv] != 3 || [lindex $argv 0] ni {fall powerup noise corners}} {
-    fail "usage: data.tcl tree | data.tcl fall|powerup|noise OUT BASE | data.tcl corners CSV BASE"
+if {[llength $argv] != 3 || [lindex $argv 0] ni {fall powerup noise corners level_change}} {
+    fail "usage: data.tcl tree | data.tcl fall|powerup|noise|level_change OUT BASE | data.tcl corners CSV BASE"
 }
 lassign $argv plot source base
 file delete -force $base.dat $base.vars

@@ -11,6 +11,7 @@ module logic_bench;
 
   logic clk = 1'b0;
   logic por = 1'b0;
+  logic [1:0] thr = 2'b00;
   real vcore = 1.090;
   real vref = Reference;
   integer seed = 3;
@@ -24,13 +25,13 @@ module logic_bench;
 
   // one model without noise for the thresholds, two with chatter noise at their own seeds
   resaz_model #(.Noise(0.0), .Seed(1)) ideal (
-    .clk, .vcore, .vref, .por, .dec(dec[0]), .rst_n(rst_n[0]), .hyst(hyst[0])
+    .clk, .vcore, .vref, .por, .thr, .dec(dec[0]), .rst_n(rst_n[0]), .hyst(hyst[0])
   );
   resaz_model #(.Noise(ChatterNoise), .Seed(17)) noisy_first (
-    .clk, .vcore, .vref, .por, .dec(dec[1]), .rst_n(rst_n[1]), .hyst(hyst[1])
+    .clk, .vcore, .vref, .por, .thr, .dec(dec[1]), .rst_n(rst_n[1]), .hyst(hyst[1])
   );
   resaz_model #(.Noise(ChatterNoise), .Seed(29)) noisy_second (
-    .clk, .vcore, .vref, .por, .dec(dec[2]), .rst_n(rst_n[2]), .hyst(hyst[2])
+    .clk, .vcore, .vref, .por, .thr, .dec(dec[2]), .rst_n(rst_n[2]), .hyst(hyst[2])
   );
 
   seq_checker #(.Name("ideal")) ideal_check (
@@ -145,6 +146,23 @@ module logic_bench;
     por = 1'b0;
   endtask
 
+  // the logic domain drives thr at CLK falling and the front end applies it one decision late,
+  // so the sequencer acts on the falling edge after its count of decisions
+  task automatic change_code(logic [1:0] code, int decisions, logic released);
+    @(negedge clk);
+    thr = code;
+    for (int clock = 1; clock <= decisions + 1; clock++) begin
+      @(negedge clk);
+      #1;
+      expect_bit($sformatf("ideal rst_n %0d clocks after thr became %b", clock, code),
+                 clock > decisions ? released : !released, rst_n[0]);
+    end
+    wait_clocks(30);
+    for (int m = 0; m < Models; m++)
+      expect_bit($sformatf("model %0d rst_n 30 clocks later at thr %b", m, code), released,
+                 rst_n[m]);
+  endtask
+
   task automatic hold_asserted(int clocks, string what);
     repeat (clocks) begin
       @(posedge clk);
@@ -238,6 +256,11 @@ module logic_bench;
       endcase
     end
     step_and_expect(1.2, 1'b1);
+
+    // threshold code changes on a steady 1.000 V rail
+    step_and_expect(1.0, 1'b0);
+    change_code(2'b11, 8, 1'b1);
+    change_code(2'b00, 2, 1'b0);
 
     // the stimulus reached what it is for
     expect_range("por pulses while released", 10, 1000, por_while_released);

@@ -1,0 +1,120 @@
+resaz analog chain and crossings at a lower threshold code, falling threshold with hysteresis
+* released, then rising threshold with hysteresis held
+.include ../cells/clkgen.spice
+.include ../cells/sampler.spice
+.include ../cells/preamp.spice
+.include ../cells/latch.spice
+.include ../cells/xdown.spice
+.include ../cells/lvlup.spice
+.include sg13g2_stdcell.spice
+.lib cornerMOShv.lib mos_tt
+.lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.param vdd=3.3 vddl=1.2
+.param thr=3
+.param level={1.08-0.06*thr}
+
+* supplies ramp in 2 us, so the operating point is the unpowered one
+vdda vdda 0 pwl(0 0 2u {vdd})
+vddl vddl 0 pwl(0 0 2u {vddl})
+vref vref_src 0 pwl(0 0 {2u*1.2/vdd} 0.6)
+rref vref_src vref 1k
+ibias vdda ibias pwl(0 0 {2u*1.2/vdd} 1u)
+rbias vdda ibias 50meg
+vunit unit 0 pulse(0 1 0.5u 5n 5n 495n 1u)
+bclk clk_src 0 v=v(unit)*v(vdda)
+rclk clk_src clk 1k
+
+* rail: 28.5 mV above the level, 5 mV a clock to 8.5 mV above it, then 0.5 mV a clock to
+* 8.5 mV below it. the control block replaces the rest once the falling threshold is found
+vcore core_src 0 pwl(0 {level+0.0285} 3.6u {level+0.0285} 7.6u {level+0.0085} 41.6u {level-0.0085} 43u {level-0.0085})
+rcore core_src vcore 1
+
+* hysteresis control released until the control block raises it, as the sequencer would
+vhyst hyst_src 0 pwl(0 0 1 0)
+rhyst hyst_src hyst_l 1k
+
+* threshold code from the logic domain
+vthr0 thr_l0 0 {vddl*(thr-2*floor(thr/2))}
+vthr1 thr_l1 0 {vddl*floor(thr/2)}
+
+xclock vdda 0 clk hyst thr0 thr1 p1 p1e p1eb p2 hs hc aref avss bref bvss strobe ck ckb clkgen
+xarray 0 vcore vref top p1 p2 hs hc aref avss bref bvss sampler
+xamp vdda 0 ibias vref top out p1e p1eb preamp
+xcomp vdda 0 out p1e p1eb strobe dec decb latch
+xdecl vdda vddl 0 dec decb dec_l xdown
+xclkl vdda vddl 0 ckb ck clk_l xdown
+xhyst vdda vddl 0 hyst_l hyst lvlup
+xthr0 vdda vddl 0 thr_l0 thr0 lvlup
+xthr1 vdda vddl 0 thr_l1 thr1 lvlup
+
+* one of the sequencer's flops as load, the rest of its pins as wire
+xload q clk_l dec_l vddl vddl 0 sg13g2_dfrbpq_1
+
+* wire loads as in the top level
+xw1 p1 0 cparasitic c=15f
+xw2 p2 0 cparasitic c=15f
+xw3 hs 0 cparasitic c=15f
+xw4 hc 0 cparasitic c=15f
+xw5 p1e 0 cparasitic c=10f
+xw6 p1eb 0 cparasitic c=10f
+xw7 strobe 0 cparasitic c=5f
+xw8 out 0 cparasitic c=5f
+xw9 dec 0 cparasitic c=5f
+xw10 decb 0 cparasitic c=5f
+xw11 ck 0 cparasitic c=10f
+xw12 ckb 0 cparasitic c=10f
+xw13 dec_l 0 cparasitic c=10f
+xw14 clk_l 0 cparasitic c=25f
+xw17 hyst 0 cparasitic c=10f
+xw19 aref 0 cparasitic c=15f
+xw20 avss 0 cparasitic c=15f
+xw21 bref 0 cparasitic c=15f
+xw22 bvss 0 cparasitic c=15f
+xw23 thr_l0 0 cparasitic c=20f
+xw24 thr_l1 0 cparasitic c=20f
+xw25 thr0 0 cparasitic c=10f
+xw26 thr1 0 cparasitic c=10f
+
+.csparam logic_half={vddl/2}
+.csparam logic_high={vddl}
+.csparam level={level}
+
+* the falling window ends one clock after the flop takes its first low decision. hysteresis is
+* then raised as the sequencer raises it on that edge, and the rail holds for two clocks while
+* the retimed control reaches the hysteresis unit. it then rises 8 mV in two clocks, less than
+* the 10 mV least hysteresis, and 0.5 mV a clock to 28 mV above the level. the run ends one
+* clock after the first high decision, or at the end of either window without one.
+* linearize would pad a stopped run, so the raw file holds the simulator's own time points
+.control
+stop when time > 7.6u when v(q) < $&logic_half
+stop when time > 42.6u
+tran 5n 120u
+let fall_end = time[length(time)-1]
+if fall_end lt 42.6u
+  let fall_rail = v(vcore)[length(time)-1]
+  let hyst_edge = fall_end + 5n
+  let hold_end = fall_end + 2u
+  let fast_end = hold_end + 2u
+  let fast_rail = fall_rail + 8m
+  let rise_top = level + 28m
+  let rise_end = fast_end + (rise_top - fast_rail) / 0.5m * 1u
+  let run_end = rise_end + 1u
+  alter @vcore[pwl] = [ 0 $&fall_rail $&hold_end $&fall_rail $&fast_end $&fast_rail $&rise_end $&rise_top ]
+  alter @vhyst[pwl] = [ 0 0 $&fall_end 0 $&hyst_edge $&logic_high ]
+  delete all
+  stop when time > $&hold_end when v(q) > $&logic_half
+  stop when time > $&run_end
+  resume
+  let rise_found = time[length(time)-1]
+  if rise_found lt rise_end
+    let stop_time = rise_found + 1u
+    delete all
+    stop when time > $&stop_time
+    resume
+  end
+end
+rusage time
+write level.raw v(vcore) v(strobe) v(dec)
+.endc
+.end

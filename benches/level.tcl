@@ -1,0 +1,29 @@
+source [file join [file dirname [file normalize [info script]]] .. tcl bench.tcl]
+
+bench::run {
+    set code [bench::setting SIGNOFF_THR]
+    if {![string is double -strict $code] || $code != round($code) || $code < 0 || $code > 3} {
+        error "threshold code $code is not 0 to 3"
+    }
+    set level [expr {1.08 - 0.06 * $code}]
+    set vectors [bench::vectors level]
+    set decisions [bench::decisions $vectors v(strobe) v(dec) v(vcore)]
+
+    # windows of level.sp at 0.5 mV a clock: falling from 7.6 us, rising after the first low
+    # decision
+    set vfall [measure::threshold $decisions 0 0.00051 7.6e-6]
+    set first_low {}
+    foreach decision $decisions {
+        lassign $decision time rail value
+        if {$time > 7.6e-6 && $value == 0} {
+            set first_low $time
+            break
+        }
+    }
+    set vrise [measure::threshold $decisions 1 0.00051 $first_low]
+    puts [format "level_v = %.4f" $level]
+    puts [format "vfall_v = %.6f" $vfall]
+    puts [format "vrise_v = %.6f" $vrise]
+    puts [format "hyst_mv = %.3f" [expr {($vrise - $vfall) * 1e3}]]
+    puts [format "vfall_error_mv = %.3f" [expr {($vfall - $level) * 1e3}]]
+}

@@ -160,15 +160,27 @@ RST_N. With hysteresis on, the hysteresis unit stays at VSS in phase 2, so 69 ra
 set a rising threshold of 126/69 of VREF. The power-on reset puts the sequencer in its
 asserted state asynchronously and its release is synchronised to the clock.
 
+The threshold code thr_l[1:0] parks reference units. Group A (7 units) is parked by thr[0]
+and group B (14 units) by thr[1], and a parked group sits at VREF in both phases, so it
+moves no charge and only adds to C_T, which stays 196 units. The active reference units are
+126, 119, 112 and 105, which set falling thresholds of 1.080, 1.020, 0.960 and 0.900 V, and
+hysteresis keeps each rising threshold at 70/69 of its falling one. Two lvlup cells bring the
+code to clkgen, which retimes it on the rise of p1 with hyst, so a change reaches the
+decision after next and never disturbs a compare. A group is on VREF while p1 is high or it
+is parked, and on VSS while p2 is high and it is not. The sequencer is unchanged. Raising the
+threshold above the rail asserts RST_N after two low decisions, and lowering it below a rail
+that holds reset releases RST_N after eight high ones. The code is 00 at the chip register's
+reset.
+
 | cell | ports | contents |
 |---|---|---|
-| clkgen | VDDA VSS clk hyst p1 p1e p1eb p2 hs hc strobe ck ckb | non-overlapping two-phase generator, early phase, strobe, hysteresis flop on p1 rise |
-| sampler | VSS vcore vref top p1 p2 hs hc | 196 cap_cmim units of 20 fF (69 rail, 1 hysteresis, 126 reference) in common centroid, dummy ring, hv NMOS bottom-plate switches |
+| clkgen | VDDA VSS clk hyst thr0 thr1 p1 p1e p1eb p2 hs hc aref avss bref bvss strobe ck ckb | non-overlapping two-phase generator, early phase, strobe, flops on p1 rise for hysteresis and the code, drives of the hysteresis unit and both groups |
+| sampler | VSS vcore vref top p1 p2 hs hc aref avss bref bvss | 196 cap_cmim units of 20 fF (69 rail, 1 hysteresis, 126 reference of which groups A of 7 and B of 14) in common centroid, dummy ring, hv NMOS bottom-plate switches |
 | preamp | VDDA VSS ibias vref top out p1e p1eb | bias mirror, 5T OTA with a PMOS pair and 14 uA tail, autozero switch and dummy |
 | latch | VDDA VSS in p1e p1eb strobe dec decb | vaz hold on 218 fF with dummy, static pre-stage, StrongARM, SR latch |
 | por | VDDA VDDL VSS por_l | bandgap-referenced VDDA detector with hysteresis, VDDL sense, hv NMOS pull-down against a weak pull-up to VDDL |
 | xdown | VDDA VDDL VSS a ab y | hv NMOS pull-downs into cross-coupled lv PMOS, no static current |
-| lvlup | VDDA VDDL VSS a y | lv inverter, hv NMOS pull-downs into cross-coupled hv PMOS |
+| lvlup | VDDA VDDL VSS a y | lv inverter, hv NMOS pull-downs into cross-coupled hv PMOS, one each for hyst_l, thr_l0 and thr_l1 |
 | seq | VDDL VSS clk dec por rst_n hyst | rtl/seq.sv synthesised by Yosys to sg13g2_stdcell (21 cells) |
 
 Junction areas and perimeters of the MOS devices are left at zero in the cells, in which
@@ -185,17 +197,24 @@ placement. The units are 3.6 um cap_cmim on a 5.6 um pitch, 16 by 16 with the ou
 dummies on VSS. The top plate is strapped on TopMetal1 along every row and column and leaves
 on TopMetal2 on one side. Each group's bottom plates drop to Metal4 trunks under the plates,
 which pass each row gap on Metal3 beneath a VSS Metal5 strip and a VSS Metal4 strip, so no
-trunk sees the top plate. The six switches sit in one row below the array inside a ptap
-ring. The block is 96.75 by 105.75 um (10,231 um2).
+trunk sees the top plate. Group B of the threshold set is the unit of residue 5 in every
+row, one in each column, point-symmetric about the centre, and group A is the unit beside
+the centre and three point-symmetric pairs. cells/sampler.tcl checks that the rail and
+hysteresis units and group B are centred, and that every code's active reference units lie
+within half a pitch of moment of the centre. The ten switches sit in one row below the
+array inside a ptap ring, and the gates of the group switches leave on Metal3 below it. The
+block is 96.75 by 111.15 um (10,754 um2).
 
 ![sampler layout](doc/sampler_layout.png)
 
 signoff/sampler.toml checks it with the kit's KLayout DRC, matches it against the schematic
 by LVS, extracts it and runs the ratio bench on the extracted array at each corner. The
-bench drives each group's bottom plates through their own switches in an AC run and prints
-the threshold that the extracted charge ratio sets, its error against 126/70 of VREF, and
-the capacitance from top to each group outside the units. That capacitance is 0.54 fF a
-unit, the unit's own plate and strap fringe, in the proportion of the unit counts.
+bench drives each group's bottom plates through their own switches in AC runs and prints
+the threshold that the extracted charge ratio sets for each code, with the parked groups
+held on their VSS switch, its error against 126/70, 119/70, 112/70 or 105/70 of VREF, and
+the capacitance from top to each group outside the units. That capacitance is 0.542 fF a
+unit, the unit's own plate and strap fringe, in the proportion of the unit counts, and
+0.546 fF a unit in group A, which moves codes 01 and 11 by -0.011 mV.
 `make rules` measures LU.b and the wide-metal spacing rules of Metal1 to Metal5 and
 TopMetal2 on the GDS with layout/rules.py, and `make plots` draws the PNG above with the
 datasheet's other plots.
@@ -266,18 +285,22 @@ their supplies as the table gives.
 
 Thresholds are read at the strobe of the first decision of the new sign, and a threshold
 counts only if the strobe before it gave the other decision within 0.5 mV of rail. The rail
-ramps at 0.5 mV a clock through windows that start at least four clocks outside the
-allowed range, and at up to 5 mV a clock between them. The fall run ends one clock after the
-sequencer's flop has taken the first low decision of its window, and the hyst run ends when
-RST_N is released in the rising window (ngspice's stop). A run in which that never happens
+ramps at 0.5 mV a clock through falling windows that start 0.5 mV outside the allowed range,
+and at up to 5.4 mV a clock before them. The fall run ends one clock after the sequencer's
+flop has taken the first low decision of its window (ngspice's stop). The hyst and level
+runs then go on in the same run: with hysteresis held, the rail holds for two clocks, rises
+8 mV in two clocks, less than the 10 mV least hysteresis, and then 0.5 mV a clock. The hyst
+run ends when RST_N is released, the level run one clock after the first high decision, and
+the powerup run one clock after RST_N is first released. A run in which that never happens
 runs out its ramp and fails.
 
 | bench | circuit | figures |
 |---|---|---|
 | function | whole circuit, rail 1.2 V down to 1.04 V from 13 us and back | ok, and a table of every decision and RST_N |
-| fall | analog chain and crossings, hysteresis released, window 1.090 to 1.070 V from 7.6 us | vfall_v |
-| hyst | whole circuit, windows 1.090 to 1.071 V from 17 us and 1.080 to 1.110 V from 57 us | vfall_v, vrise_v, hyst_mv, rst_fall_v, rst_rise_v |
-| step | whole circuit, rail from 1.2 to 1.0 V in 1 us at 13.2 us | delay_us |
+| fall | analog chain and crossings, hysteresis released, window 1.0885 to 1.0715 V from 7.6 us | vfall_v |
+| level | analog chain and crossings at codes 01, 10 and 11 (thr), window from 8.5 mV above to 8.5 mV below the level from 7.6 us, then hysteresis held and a rising window to 28 mV above the level | vfall_v, vrise_v, hyst_mv, vfall_error_mv |
+| hyst | whole circuit, window 1.0885 to 1.0715 V from 17 us, then a rising window to 1.110 V from 8 mV above the rail at which RST_N fell | vfall_v, vrise_v, hyst_mv, rst_fall_v, rst_rise_v |
+| step | whole circuit, rail from 1.2 to 1.0 V in 1 us at 13.2 us; code 11 at 20.25 us and 00 at 30.25 us | delay_us, level_released, level_delay_us |
 | powerup | whole circuit, VDDA, VDDL and VCORE ramp together in 10 us and 100 us | release_rail_v |
 | powerlate | whole circuit, VDDL and a 1.088 V rail first, VDDA 20 us later | late_rst_max_v |
 | supply | whole circuit, six whole clocks from 13 us with reset released | idd_ua |
@@ -286,7 +309,7 @@ runs out its ramp and fails.
 | por, porsense | power-on reset alone, VDDA ramp in 10 us, 100 us and 1 ms; VDDL ramp | release_vdda_v, por_hyst_mv, sense_ok |
 | clkgen, latch, frontend, settle, xdown, lvlup | one block each | the block's own budget; the latch also latch_offset_mv |
 | injection | preamp on cap_cmim stand-ins for the array (signoff/preamp.toml and resaz.toml) | inj_mv; p1e_mv, p1eb_mv, coupling_mv |
-| ratio | command: AC runs of the extracted sampler alone (signoff/sampler.toml) | ratio_err_mv, threshold_v, top_rail_ff, top_hyst_ff, top_ref_ff, drive_coupling_mv, hyst_shift_mv |
+| ratio | command: AC runs of the extracted sampler alone (signoff/sampler.toml) | ratio_err_mv and ratio_err_01_mv to ratio_err_11_mv, threshold_v, top_rail_ff, top_hyst_ff, top_ref_ff, top_a_ff, top_b_ff, drive_coupling_mv, hyst_shift_mv |
 | model, falsetrip | command: block runs, the real-number model in Icarus, and the fall deck (see Model) | vfall_model_v, agree_mv; false_resets |
 | logic, flow | command: the sequencer's bench and reset test; its OpenROAD flow (see Sequencer) | failures, reset_unknowns; setup_slack_ns, hold_slack_ns, route_violations |
 
@@ -305,7 +328,7 @@ extracted, met every row of those benches. A run at commit 2c7d09d, whose record
 replaced, missed preamp_settling at fast with wcs passives (8.90 against 9), which the
 14-unit tail mended (see doc/failures.rst).
 
-Five planted faults, each a patch in tests/faults/ that `signoff run` applies to a copy,
+Six planted faults, each a patch in tests/faults/ that `signoff run` applies to a copy,
 show that a slip is caught:
 
 | fault | slip | caught by |
@@ -313,6 +336,7 @@ show that a slip is caught:
 | az_dummy_phase | the autozero dummy's gate on p1e instead of p1eb, in the schematic and the layout alike, so LVS matches | row frontend_injection |
 | hyst_drive_inverted | clkgen's hysteresis switch drives take the retiming flop's outputs the wrong way round, so hysteresis is reversed | row vfall_model (the params bench's block runs move the model's own threshold to about 1.095 V) |
 | hyst_equals_rst_n | the sequencer drives hyst equal to RST_N | row logic_bench |
+| group_a_park_inverted | clkgen's group A drives take the code flop's outputs the wrong way round, so A is parked while thr[0] is low | row park_ok |
 | rail_unit_on_reference_trunk | a rail unit's bottom plate also joined to the reference trunk in layout/sampler.py | LVS of signoff/sampler.toml |
 | p1e_beside_top | p1e run for about 30 um on Metal1 beside top's gate bus without p1eb in layout/preamp.py, with no connection changed, so LVS passes | row injection of signoff/preamp.toml |
 
@@ -323,14 +347,16 @@ sampler, preamp and latch as one equation evaluated at each strobe,
 
     dec = G ((C_R VCORE - C_F VREF)/C_T + (C_R/C_T) (V_res + V_n)) + V_latch > 0
 
-with C_R the 70 rail units, or 69 while the hysteresis unit is held, V_res the residual
+with C_R the 70 rail units, or 69 while the hysteresis unit is held, C_F the active
+reference units of the code applied (126, 119, 112 or 105), V_res the residual
 offset and V_n a seeded Gaussian sample of the trip noise, both in rail volts, G the
 preamp's open-loop gain and V_latch the latch's offset at its input. The real rtl/seq.sv
-turns the decisions into RST_N and hyst, and a change of hyst reaches the decision after
-next, as clkgen retimes it on p1.
+turns the decisions into RST_N and hyst, and a change of hyst or of the code reaches the
+decision after next, as clkgen retimes both on p1.
 
 Every parameter comes from block runs at the same corner (benches/model_blocks.tcl). The
-charge ratios come from the AC runs of the extracted array (benches/ratio.tcl), G and the
+charge ratios, C_F/C_T of every code among them, come from the AC runs of the extracted
+array (benches/ratio.tcl), G and the
 trip noise from the noise estimate (benches/noise.tcl), and V_latch from a clocked run of the
 latch with its input stepped by 50 uV a clock. V_res comes from a clocked run of clkgen, the
 extracted array, the preamp and the latch on a fixed rail (benches/residual.sp): five clocks
