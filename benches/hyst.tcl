@@ -6,16 +6,7 @@ bench::run {
 
     # windows of hyst.sp at 0.5 mV a clock: falling from 17 us, rising after the first low
     # decision
-    set vfall [measure::threshold $decisions 0 0.00051 17e-6]
-    set first_low {}
-    foreach decision $decisions {
-        lassign $decision time rail value
-        if {$time > 17e-6 && $value == 0} {
-            set first_low $time
-            break
-        }
-    }
-    set vrise [measure::threshold $decisions 1 0.00051 $first_low]
+    lassign [measure::fall_and_rise $decisions 0.00051 17e-6] vfall vrise
     puts [format "vfall_v = %.6f" $vfall]
     puts [format "vrise_v = %.6f" $vrise]
     puts [format "hyst_mv = %.3f" [expr {($vrise - $vfall) * 1e3}]]

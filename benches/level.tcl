@@ -11,16 +11,7 @@ bench::run {
 
     # windows of level.sp at 0.5 mV a clock: falling from 7.6 us, rising after the first low
     # decision
-    set vfall [measure::threshold $decisions 0 0.00051 7.6e-6]
-    set first_low {}
-    foreach decision $decisions {
-        lassign $decision time rail value
-        if {$time > 7.6e-6 && $value == 0} {
-            set first_low $time
-            break
-        }
-    }
-    set vrise [measure::threshold $decisions 1 0.00051 $first_low]
+    lassign [measure::fall_and_rise $decisions 0.00051 7.6e-6] vfall vrise
     puts [format "level_v = %.4f" $level]
     puts [format "vfall_v = %.6f" $vfall]
     puts [format "vrise_v = %.6f" $vrise]

@@ -316,3 +316,15 @@ With the threshold code added to the real-number model, every decision was x. Th
 tested ``$isunknown({hyst_applied, thr_applied})``, and Icarus 13 returns 1 for such a
 concatenation of variables even when every bit is known. Each variable is now tested in its
 own ``$isunknown`` call.
+
+Guard test failed on figures at the resolution of a measure
+-----------------------------------------------------------
+
+With the code flops added to clkgen, the guard test failed the clkgen and pm benches on
+p1ehigh, p1e_high and settle_taus, which the guard moved by one unit in their seventh digit
+while halving or doubling reltol moved them by one unit too, and on the phase 2 levels of
+the group drives, voltages of about 1.6 nV that moved by 1e-15 V. ngspice keeps a measure's
+result to seven significant digits, so no move below one unit there can be judged. The test
+now counts a move within that resolution as none, and the clkgen bench reads every drive as
+a level of 1, 0 or -1 against 0.9 and 0.1 of VDDA instead of as a voltage that sits at a
+rail.

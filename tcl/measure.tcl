@@ -61,9 +61,9 @@ proc measure::decisions {times strobe dec rail strobe_level dec_level read_after
     return $found
 }
 
-# rail at the first decision equal to sign after one of the other sign; the strobe before it
-# must lie within step of it, or a fast ramp could report an out-of-limit threshold
-proc measure::threshold {decisions sign step {after 0}} {
+# time and rail of the first decision equal to sign after one of the other sign; the strobe
+# before it must lie within step of it, or a fast ramp could report an out-of-limit threshold
+proc measure::turn {decisions sign step {after 0}} {
     set previous {}
     foreach decision $decisions {
         lassign $decision time rail value
@@ -74,11 +74,22 @@ proc measure::threshold {decisions sign step {after 0}} {
                 error [format "decision at %.9g s follows a strobe %.3f mV away, more than the %.3f mV step" \
                     $time [expr {$distance * 1e3}] [expr {$step * 1e3}]]
             }
-            return $rail
+            return [list $time $rail]
         }
         set previous $decision
     }
     error "no decision changed to $sign"
+}
+
+proc measure::threshold {decisions sign step {after 0}} {
+    return [lindex [measure::turn $decisions $sign $step $after] 1]
+}
+
+# falling threshold after after, then the rising threshold after that first low decision, from
+# a run that holds hysteresis on from it
+proc measure::fall_and_rise {decisions step after} {
+    lassign [measure::turn $decisions 0 $step $after] time vfall
+    return [list $vfall [measure::threshold $decisions 1 $step $time]]
 }
 
 # change of a node over each compare phase, from lead before p1e falls through freeze to the

@@ -163,8 +163,18 @@ proc figures {run} {
     return $found
 }
 
+# one unit in the seventh significant digit: ngspice keeps a measure's result to seven digits,
+# so two results that differ by no more than that are the same to its resolution
+proc resolution {value} {
+    if {$value == 0} {
+        return 0.0
+    }
+    return [expr {10.0 ** (floor(log10(abs($value))) - 6)}]
+}
+
 # a figure passes when the guard moves it by at most half of what stock ngspice moves it
-# when reltol is halved or doubled, that is by less than the run's own accuracy
+# when reltol is halved or doubled, that is by less than the run's own accuracy, or by no
+# more than the resolution of the printed result
 proc compare {bench} {
     set runs [bench_runs]
     set figures {}
@@ -197,6 +207,10 @@ proc compare {bench} {
         }
         foreach stock_value $values guard_value [dict get $guarded $name] index [lsearch -all $values *] {
             if {$guard_value eq $stock_value} {
+                continue
+            }
+            set unit [expr {max([resolution $stock_value], [resolution $guard_value])}]
+            if {abs($guard_value - $stock_value) <= 1.000001 * $unit} {
                 continue
             }
             set spread 0.0

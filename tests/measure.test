@@ -140,6 +140,42 @@ test threshold-fast-ramp {a change after a 5 mV step fails} -body {
     measure::threshold $decisions 0 0.00051
 } -returnCodes error -match glob -result {*more than the*}
 
+# decisions of a level run: 0.5 mV a clock down through 1.08025 V, two clocks held, 8 mV up in
+# two clocks and 0.5 mV a clock up through rising, with hysteresis held from the first low
+proc level_run {rising} {
+    set decisions {}
+    set time 0.5e-6
+    set rail 1.0850
+    set low 0
+    while {!$low} {
+        set low [expr {$rail < 1.08025}]
+        lappend decisions [list $time $rail [expr {!$low}]]
+        set time [expr {$time + 1e-6}]
+        set rail [expr {$rail - 0.0005}]
+    }
+    set rail [expr {$rail + 0.0005}]
+    foreach step {0 0 0.004 0.004} {
+        set rail [expr {$rail + $step}]
+        lappend decisions [list $time $rail [expr {$rail > $rising}]]
+        set time [expr {$time + 1e-6}]
+    }
+    for {set clock 0} {$clock < 40} {incr clock} {
+        set rail [expr {$rail + 0.0005}]
+        lappend decisions [list $time $rail [expr {$rail > $rising}]]
+        set time [expr {$time + 1e-6}]
+    }
+    return $decisions
+}
+
+test fall-and-rise {falling threshold, then the rising one after the first low decision} -body {
+    lassign [measure::fall_and_rise [level_run 1.09575] 0.00051 0] vfall vrise
+    list [near $vfall 1.0800 1e-9] [near $vrise 1.0960 1e-9]
+} -result {1 1}
+
+test fall-and-rise-fast {a rising threshold inside the 8 mV rise fails} -body {
+    measure::fall_and_rise [level_run 1.0835] 0.00051 0
+} -returnCodes error -match glob -result {*more than the*}
+
 # one clock a microsecond: p1e falls at 0.45 us, the strobe rises at 0.95 us, and the node
 # moves by change over the compare phase on a rail that steps each clock, after a kick of
 # 1 mV at the p1e fall that the start 5 ns ahead of it must miss

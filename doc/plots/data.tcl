@@ -199,6 +199,23 @@ proc write_data {base blocks} {
     close $handle
 }
 
+# one row a time point: time in us, then each vector
+proc traces {vectors names} {
+    set columns [list [raw::vector $vectors time]]
+    foreach name $names {
+        lappend columns [raw::vector $vectors $name]
+    }
+    set points {}
+    for {set index 0} {$index < [llength [lindex $columns 0]]} {incr index} {
+        set row [list [format %.5f [expr {[lindex $columns 0 $index] * 1e6}]]]
+        foreach column [lrange $columns 1 end] {
+            lappend row [format %.5f [lindex $column $index]]
+        }
+        lappend points $row
+    }
+    return $points
+}
+
 proc run_label {bench out folder where} {
     return "$bench bench, $where, commit [stamp $out], [netlists $folder]"
 }
@@ -246,12 +263,7 @@ proc powerup {out base} {
     }
 
     set vectors [raw::read [file join $folder powerup.raw]]
-    set points {}
-    foreach time [raw::vector $vectors time] rail [raw::vector $vectors v(vcore)] \
-        reset [raw::vector $vectors v(rst_n)] logic [raw::vector $vectors v(vddl)] {
-        lappend points [list [format %.5f [expr {$time * 1e6}]] [format %.5f $rail] [format %.5f $reset] [format %.5f $logic]]
-    }
-    write_data $base [list $points]
+    write_data $base [list [traces $vectors {v(vcore) v(rst_n) v(vddl)}]]
     write_settings $base [dict create \
         run [run_label powerup $out $folder $where] \
         release [format %.4f $release] \
@@ -331,12 +343,7 @@ proc level_change {out base} {
     lassign [one_row $out level_change] where delay
 
     set vectors [raw::read [file join $folder step.raw]]
-    set points {}
-    foreach time [raw::vector $vectors time] rail [raw::vector $vectors v(vcore)] \
-        code [raw::vector $vectors v(thr_l1)] reset [raw::vector $vectors v(rst_n)] {
-        lappend points [list [format %.5f [expr {$time * 1e6}]] [format %.5f $rail] [format %.5f $code] [format %.5f $reset]]
-    }
-    write_data $base [list $points]
+    write_data $base [list [traces $vectors {v(vcore) v(thr_l1) v(rst_n)}]]
     write_settings $base [dict create \
         run [run_label step $out $folder $where] \
         delay [format %.3f $delay]]
