@@ -22,8 +22,9 @@ vunit unit 0 pulse(0 1 0.5u 5n 5n 495n 1u)
 bclk clk_src 0 v=v(unit)*v(vdda)
 rclk clk_src clk 1k
 
-* rail: 1.1085 V, 5 mV a clock to 1.0885 V, then 0.5 mV a clock to 1.0715 V
-vcore core_src 0 pwl(0 1.1085 3.6u 1.1085 7.6u 1.0885 41.6u 1.0715 43u 1.0715)
+* rail: 1.0885 V, then 2 mV a clock to 1.0715 V. the control block replaces the rest once the
+* first pass has found the threshold to within 2 mV
+vcore core_src 0 pwl(0 1.0885 4.6u 1.0885 13.1u 1.0715 14u 1.0715)
 rcore core_src vcore 1
 
 * hysteresis control held released, as the sequencer drives it from a standard cell
@@ -72,20 +73,30 @@ xw24 thr_l1 0 cparasitic c=20f
 xw25 thr0 0 cparasitic c=10f
 xw26 thr1 0 cparasitic c=10f
 
-.csparam tstop=43u
 .csparam logic_half={vddl/2}
 
-* the run ends one clock after the flop has taken the first low decision of the window, or runs
-* out the ramp without one. linearize would pad a stopped run out to tstop, so the raw file
-* holds the simulator's own time points
+* two passes. the first ends when the flop takes its first low decision, half a clock after
+* the strobe, with the rail 1 mV below the strobe's. the second starts 3.5 mV above the rail
+* there, 2.5 mV above that strobe, and falls 0.5 mV a clock; the run ends when the flop takes
+* its first low decision, or at the end of either pass without one. linearize would pad a
+* stopped run, so the raw file holds the simulator's own time points
 .control
-stop when time > 7.6u when v(q) < $&logic_half
-tran 5n $&tstop
-let halted = time[length(time)-1]
-if halted < tstop
-  let ends = halted + 1u
+stop when time > 4.6u when v(q) < $&logic_half
+stop when time > 14u
+tran 5n 40u
+let coarse_end = time[length(time)-1]
+if coarse_end lt 14u
+  let rail_now = v(vcore)[length(time)-1]
+  let jump_start = coarse_end + 5n
+  let jump_end = coarse_end + 25n
+  let fine_top = rail_now + 3.5m
+  let fine_end = jump_end + 8u
+  let fine_bottom = fine_top - 4m
+  let armed = jump_end + 1.2u
+  alter @vcore[pwl] = [ 0 $&rail_now $&jump_start $&rail_now $&jump_end $&fine_top $&fine_end $&fine_bottom ]
   delete all
-  stop when time > $&ends
+  stop when time > $&armed when v(q) < $&logic_half
+  stop when time > $&fine_end
   resume
 end
 rusage time

@@ -25,9 +25,9 @@ vunit unit 0 pulse(0 1 0.5u 5n 5n 495n 1u)
 bclk clk_src 0 v=v(unit)*v(vdda)
 rclk clk_src clk 1k
 
-* rail: 28.5 mV above the level, 5 mV a clock to 8.5 mV above it, then 0.5 mV a clock to
-* 8.5 mV below it. the control block replaces the rest once the falling threshold is found
-vcore core_src 0 pwl(0 {level+0.0285} 3.6u {level+0.0285} 7.6u {level+0.0085} 41.6u {level-0.0085} 43u {level-0.0085})
+* rail: 8.5 mV above the level, then 2 mV a clock to 8.5 mV below it. the control block
+* replaces the rest once the first pass has found the falling threshold to within 2 mV
+vcore core_src 0 pwl(0 {level+0.0085} 4.6u {level+0.0085} 13.1u {level-0.0085} 14u {level-0.0085})
 rcore core_src vcore 1
 
 * hysteresis control released until the control block raises it, as the sequencer would
@@ -80,38 +80,63 @@ xw26 thr1 0 cparasitic c=10f
 .csparam logic_high={vddl}
 .csparam level={level}
 
-* the falling window ends one clock after the flop takes its first low decision. hysteresis is
-* then raised as the sequencer raises it on that edge, and the rail holds for two clocks while
-* the retimed control reaches the hysteresis unit. it then rises 8 mV in two clocks, less than
-* the 10 mV least hysteresis, and 0.5 mV a clock to 28 mV above the level. the run ends one
-* clock after the first high decision, or at the end of either window without one.
+* each threshold is searched in two passes. a first pass ends when the flop takes its first
+* decision of the new sign, half a clock after the strobe, with the rail 1 mV past the strobe's.
+* the second starts 3.5 mV back from the rail there, 2.5 mV from that strobe, and moves 0.5 mV
+* a clock until the flop takes a decision of the new sign again. after the falling threshold,
+* hysteresis is raised as the sequencer raises it on that edge, and the rail holds for two
+* clocks while the retimed control reaches the hysteresis unit. it then rises 8 mV in two
+* clocks and 2 mV a clock to 28 mV above the level for the first pass of the rising threshold.
+* the run ends with the second rising pass, or at the end of any pass without a change.
 * linearize would pad a stopped run, so the raw file holds the simulator's own time points
 .control
-stop when time > 7.6u when v(q) < $&logic_half
-stop when time > 42.6u
+stop when time > 4.6u when v(q) < $&logic_half
+stop when time > 14u
 tran 5n 120u
-let fall_end = time[length(time)-1]
-if fall_end lt 42.6u
-  let fall_rail = v(vcore)[length(time)-1]
-  let hyst_edge = fall_end + 5n
-  let hold_end = fall_end + 2u
-  let fast_end = hold_end + 2u
-  let fast_rail = fall_rail + 8m
-  let rise_top = level + 28m
-  let rise_end = fast_end + (rise_top - fast_rail) / 0.5m * 1u
-  let run_end = rise_end + 1u
-  alter @vcore[pwl] = [ 0 $&fall_rail $&hold_end $&fall_rail $&fast_end $&fast_rail $&rise_end $&rise_top ]
-  alter @vhyst[pwl] = [ 0 0 $&fall_end 0 $&hyst_edge $&logic_high ]
+let coarse_end = time[length(time)-1]
+if coarse_end lt 14u
+  let rail_now = v(vcore)[length(time)-1]
+  let jump_start = coarse_end + 5n
+  let jump_end = coarse_end + 25n
+  let fine_top = rail_now + 3.5m
+  let fine_end = jump_end + 8u
+  let fine_bottom = fine_top - 4m
+  let armed = jump_end + 1.2u
+  alter @vcore[pwl] = [ 0 $&rail_now $&jump_start $&rail_now $&jump_end $&fine_top $&fine_end $&fine_bottom ]
   delete all
-  stop when time > $&hold_end when v(q) > $&logic_half
-  stop when time > $&run_end
+  stop when time > $&armed when v(q) < $&logic_half
+  stop when time > $&fine_end
   resume
-  let rise_found = time[length(time)-1]
-  if rise_found lt rise_end
-    let stop_time = rise_found + 1u
+  let fall_end = time[length(time)-1]
+  if fall_end lt fine_end
+    let fall_rail = v(vcore)[length(time)-1]
+    let hyst_edge = fall_end + 5n
+    let hold_end = fall_end + 2u
+    let fast_end = hold_end + 2u
+    let fast_rail = fall_rail + 8m
+    let rise_top = level + 28m
+    let rise_end = fast_end + (rise_top - fast_rail) / 2m * 1u
+    alter @vcore[pwl] = [ 0 $&fall_rail $&hold_end $&fall_rail $&fast_end $&fast_rail $&rise_end $&rise_top ]
+    alter @vhyst[pwl] = [ 0 0 $&fall_end 0 $&hyst_edge $&logic_high ]
     delete all
-    stop when time > $&stop_time
+    stop when time > $&hold_end when v(q) > $&logic_half
+    stop when time > $&rise_end
     resume
+    let coarse_end = time[length(time)-1]
+    if coarse_end lt rise_end
+      let rail_now = v(vcore)[length(time)-1]
+      let jump_start = coarse_end + 5n
+      let jump_end = coarse_end + 25n
+      let fine_bottom = rail_now - 3.5m
+      let fine_end = jump_end + 8u
+      let fine_top = fine_bottom + 4m
+      let armed = jump_end + 1.2u
+      alter @vcore[pwl] = [ 0 $&rail_now $&jump_start $&rail_now $&jump_end $&fine_bottom $&fine_end $&fine_top ]
+      delete all
+      stop when time > $&armed when v(q) > $&logic_half
+      stop when time > $&fine_end
+      resume
+    end
   end
 end
 rusage time

@@ -9,9 +9,8 @@ bench::run {
     set vectors [bench::vectors level]
     set decisions [bench::decisions $vectors v(strobe) v(dec) v(vcore)]
 
-    # windows of level.sp at 0.5 mV a clock: falling from 7.6 us, rising after the first low
-    # decision
-    lassign [measure::fall_and_rise $decisions 0.00051 7.6e-6] vfall vrise
+    # passes of level.sp: the first falling one from 4.6 us, each second pass at 0.5 mV a clock
+    lassign [measure::search_fall_and_rise $decisions 0.00051 4.6e-6] vfall vrise
     puts [format "level_v = %.4f" $level]
     puts [format "vfall_v = %.6f" $vfall]
     puts [format "vrise_v = %.6f" $vrise]

@@ -42,19 +42,22 @@ switch -- $mode {
     }
 
     agreement {
-        # model and transistors on the fall bench's own rail and run, with its window and step;
-        # a threshold outside the window leaves agree_mv unprinted
-        set fall_window 7.6e-6
+        # model and transistors on one ramp in the fall bench's circuit, 0.5 mV a clock from
+        # 1.0885 V after 4.6 us, the window and step of the fall bench's second pass in one
+        # pass; the transistor run ends when the flop takes its first low decision. a threshold
+        # outside the window leaves agree_mv unprinted
+        set fall_window 4.6e-6
         set fall_step 0.00051
-        set handle [open [file join $root benches fall.sp]]
-        set text [read $handle]
-        close $handle
-        if {![regexp -line {^vcore\s+\S+\s+\S+\s+pwl\(([^)]*)\)} $text -> ramp]} {
-            fail "no vcore pwl in benches/fall.sp"
-        }
+        set ramp {0 1.0885 4.6e-6 1.0885 38.6e-6 1.0715}
+        set control [join [list .control \
+            {stop when time > 4.6u when v(q) < $&logic_half} \
+            {stop when time > 38.6u} \
+            {tran 5n 38.6u} \
+            {write fall.raw v(vcore) v(strobe) v(dec)} \
+            .endc] \n]
         if {[catch {
-            set model [icarus::decisions model_fall [string map {u e-6} $ramp]]
-            set deck [blocks::deck fall.sp {} ""]
+            set model [icarus::decisions model_fall $ramp]
+            set deck [blocks::deck fall.sp [list vcore "vcore core_src 0 pwl($ramp)"] $control]
             set transistors [bench::decisions [blocks::simulate fall $deck] v(strobe) v(dec) v(vcore)]
         } message]} {
             fail $message

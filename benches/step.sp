@@ -22,9 +22,19 @@ xload rst_buf rst_n vddl 0 sg13g2_buf_1
 
 .csparam logic_half={vddl/2}
 
-* RST_N's first fall after each step counts, so a power-up glitch can't stand in for it
+* RST_N's first fall after each step counts, so a power-up glitch can't stand in for it. the
+* run ends 0.3 us after RST_N falls past the second step, or at 35.5 us without that fall.
+* linearize would pad a stopped run, so the raw file holds the simulator's own time points
 .control
+stop when time > 30.25u when v(rst_n) < $&logic_half
 tran 5n 35.5u
+let halted = time[length(time)-1]
+if halted lt 35.5u
+  let ends = halted + 0.3u
+  delete all
+  stop when time > $&ends
+  resume
+end
 meas tran released find v(rst_n) at=13.1u
 meas tran asserted when v(rst_n)=$&logic_half fall=1 td=13.2u
 let delay_us = (asserted-13.2u)*1e6
@@ -33,7 +43,6 @@ meas tran level_asserted when v(rst_n)=$&logic_half fall=1 td=30.25u
 let level_delay_us = (level_asserted-30.25u)*1e6
 print delay_us level_delay_us
 rusage time
-linearize v(vcore) v(thr_l1) v(rst_n)
 write step.raw v(vcore) v(thr_l1) v(rst_n)
 .endc
 .end

@@ -92,6 +92,33 @@ proc measure::fall_and_rise {decisions step after} {
     return [list $vfall [measure::threshold $decisions 1 $step $time]]
 }
 
+# time of the first decision equal to sign after one of the other sign, on a step of any size
+proc measure::change {decisions sign {after 0}} {
+    set previous {}
+    foreach decision $decisions {
+        lassign $decision time rail value
+        if {$time < $after} continue
+        if {$previous ne "" && $value == $sign && $previous != $sign} {
+            return $time
+        }
+        set previous $value
+    }
+    error "no decision changed to $sign"
+}
+
+# time and rail of a two-pass search: a coarse pass runs to its first change to sign, and a
+# fine pass starts again on the other side of it; the threshold is the fine pass's turn, whose
+# strobe before it must lie within step
+proc measure::search {decisions sign step {after 0}} {
+    return [measure::turn $decisions $sign $step [measure::change $decisions $sign $after]]
+}
+
+# fall_and_rise on a run that searches each threshold in two passes
+proc measure::search_fall_and_rise {decisions step after} {
+    lassign [measure::search $decisions 0 $step $after] time vfall
+    return [list $vfall [lindex [measure::search $decisions 1 $step $time] 1]]
+}
+
 # change of a node over each compare phase, from lead before p1e falls through freeze to the
 # strobe rising through fire; one {time rail change} a strobe with a p1e fall in the clock
 # before it. the start is taken ahead of the edge, as p1e and the strobe kick the node while

@@ -176,6 +176,54 @@ test fall-and-rise-fast {a rising threshold inside the 8 mV rise fails} -body {
     measure::fall_and_rise [level_run 1.0835] 0.00051 0
 } -returnCodes error -match glob -result {*more than the*}
 
+# decisions of a two-pass level run: 2 mV a clock down from 1.0885 V to the first low
+# decision, again from 2.25 mV above that strobe at 0.5 mV a clock, two clocks held, 8 mV up in
+# two clocks, 2 mV a clock up to the first high decision and again from 2.25 mV below it at
+# 0.5 mV a clock, with hysteresis held from the first low of the second pass
+proc search_run {falling rising} {
+    set decisions {}
+    set time 0.5e-6
+    set threshold $falling
+    set rail 1.0885
+    foreach {sign step} {0 -0.002 0 -0.0005 1 0.002 1 0.0005} {
+        if {$step == 0.002} {
+            foreach move {0 0 0.004 0.004} {
+                set rail [expr {$rail + $move}]
+                lappend decisions [list $time $rail [expr {$rail > $threshold}]]
+                set time [expr {$time + 1e-6}]
+            }
+        } elseif {abs($step) == 0.0005} {
+            set rail [expr {$rail - 5.5 * $step}]
+        }
+        while 1 {
+            set rail [expr {$rail + $step}]
+            set value [expr {$rail > $threshold}]
+            lappend decisions [list $time $rail $value]
+            set time [expr {$time + 1e-6}]
+            if {$value == $sign} break
+        }
+        if {$step == -0.0005} {
+            set threshold $rising
+        }
+    }
+    return $decisions
+}
+
+test search-fall {the falling threshold is the second pass's first low decision} -body {
+    near [lindex [measure::search [search_run 1.08015 1.09575] 0 0.00051] 1] 1.07975 1e-9
+} -result 1
+
+test search-fall-and-rise {both thresholds from their second passes} -body {
+    lassign [measure::search_fall_and_rise [search_run 1.07915 1.09485] 0.00051 0] vfall vrise
+    list [near $vfall 1.07875 1e-9] [near $vrise 1.0950 1e-9]
+} -result {1 1}
+
+test search-one-pass {a run with one pass has no second change and fails} -body {
+    lassign [clocked_rail 1.0850 30 -0.0005] times strobe dec rail
+    set decisions [measure::decisions $times $strobe $dec $rail 1.65 1.65 0.3e-6]
+    measure::search $decisions 0 0.00051
+} -returnCodes error -match glob -result {*no decision changed*}
+
 # one clock a microsecond: p1e falls at 0.45 us, the strobe rises at 0.95 us, and the node
 # moves by change over the compare phase on a rail that steps each clock, after a kick of
 # 1 mV at the p1e fall that the start 5 ns ahead of it must miss

@@ -233,9 +233,11 @@ proc fall {out base} {
     set decisions [measure::decisions $times [raw::vector $vectors v(strobe)] [raw::vector $vectors v(dec)] \
         [raw::vector $vectors v(vcore)] [expr {$vdd / 2.0}] [expr {$vdd / 2.0}] 300e-9]
 
-    # the 0.5 mV a clock window starts at 7.6 us, as in benches/fall.tcl
-    set start 7.6e-6
-    set threshold [measure::threshold $decisions 0 0.00051 $start]
+    # the first pass starts at 4.6 us and the second after its first low decision, as in
+    # benches/fall.tcl
+    set start 4.6e-6
+    set second [measure::change $decisions 0 $start]
+    set threshold [lindex [measure::turn $decisions 0 0.00051 $second] 1]
     if {abs($threshold - $measured) > 2e-6} {
         error "threshold from fall.raw, $threshold V, is not the bench's $measured V"
     }
@@ -244,7 +246,8 @@ proc fall {out base} {
     foreach decision $decisions {
         lassign $decision time rail value
         if {$time >= $start} {
-            lappend points [list [format %.4f [expr {$time * 1e6}]] [format %.6f $rail] $value]
+            lappend points [list [format %.4f [expr {$time * 1e6}]] [format %.6f $rail] $value \
+                [expr {$time > $second ? 2 : 1}]]
         }
     }
     write_data $base [list $points]

@@ -2,7 +2,7 @@ load base.".vars"
 load "doc/plots/style.gp"
 set output base.".png"
 
-set title "Decisions on the falling rail ramp, 0.5 mV a clock"
+set title "Decisions on the falling rail, 2 mV and then 0.5 mV a clock"
 set xlabel "VCORE at the strobe (V)"
 set ylabel "decision"
 set format x "%.3f"
@@ -18,4 +18,5 @@ set arrow 3 from high, graph 0 to high, graph 1 nohead lc rgb "#808080"
 set label 2 "limit" at low, graph 0.95 offset 0.5, 0 left tc rgb "#808080"
 set label 3 "limit" at high, graph 0.95 offset -0.5, 0 right tc rgb "#808080"
 
-plot base.".dat" using 2:3 with points pt 7 ps 0.7 lc rgb "#2060a0" title "dec, one a clock"
+plot base.".dat" using 2:($4 == 1 ? $3 : 1/0) with points pt 6 ps 0.9 lc rgb "#808080" title "dec, first pass", \
+     base.".dat" using 2:($4 == 2 ? $3 : 1/0) with points pt 7 ps 0.7 lc rgb "#2060a0" title "dec, second pass"
