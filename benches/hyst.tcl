@@ -4,9 +4,8 @@ bench::run {
     set vectors [bench::vectors hyst]
     set decisions [bench::decisions $vectors v(xdut.strobe) v(xdut.dec) v(vcore)]
 
-    # windows of hyst.sp at 0.5 mV a clock: falling from 17 us, rising after the first low
-    # decision
-    lassign [measure::fall_and_rise $decisions 0.00051 17e-6] vfall vrise
+    # passes of hyst.sp: the first falling one from 12 us, each second pass at 0.5 mV a clock
+    lassign [measure::search_fall_and_rise $decisions 0.00051 12e-6] vfall vrise
     puts [format "vfall_v = %.6f" $vfall]
     puts [format "vrise_v = %.6f" $vrise]
     puts [format "hyst_mv = %.3f" [expr {($vrise - $vfall) * 1e3}]]
@@ -15,7 +14,7 @@ bench::run {
     set times [raw::vector $vectors time]
     set rail [raw::vector $vectors v(vcore)]
     set level [bench::reset_level $vectors 0]
-    set start 17e-6
+    set start 12e-6
     foreach {name edge} {rst_fall_v fall rst_rise_v rise} {
         set found {}
         foreach crossing [measure::crossings $times $level 0 $edge] {

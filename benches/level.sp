@@ -84,9 +84,10 @@ xw26 thr1 0 cparasitic c=10f
 * decision of the new sign, half a clock after the strobe, with the rail 1 mV past the strobe's.
 * the second starts 3.5 mV back from the rail there, 2.5 mV from that strobe, and moves 0.5 mV
 * a clock until the flop takes a decision of the new sign again. after the falling threshold,
-* hysteresis is raised as the sequencer raises it on that edge, and the rail holds for two
-* clocks while the retimed control reaches the hysteresis unit. it then rises 8 mV in two
-* clocks and 2 mV a clock to 28 mV above the level for the first pass of the rising threshold.
+* hysteresis is raised as the sequencer raises it on that edge, and the rail holds for a clock
+* while the retimed control reaches the hysteresis unit at the next rise of p1. it then rises
+* 8 mV in a clock and 2 mV a clock to 28 mV above the level for the first pass of the rising
+* threshold.
 * the run ends with the second rising pass, or at the end of any pass without a change.
 * linearize would pad a stopped run, so the raw file holds the simulator's own time points
 .control
@@ -111,8 +112,8 @@ if coarse_end lt 14u
   if fall_end lt fine_end
     let fall_rail = v(vcore)[length(time)-1]
     let hyst_edge = fall_end + 5n
-    let hold_end = fall_end + 2u
-    let fast_end = hold_end + 2u
+    let hold_end = fall_end + 1u
+    let fast_end = hold_end + 1u
     let fast_rail = fall_rail + 8m
     let rise_top = level + 28m
     let rise_end = fast_end + (rise_top - fast_rail) / 2m * 1u
