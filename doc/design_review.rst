@@ -82,7 +82,9 @@ that is not built yet and have no test or run yet.
      - No CPU budget. A hysteresis run starting at 1.2 V needed about 260 clocks.
      - CI aim at risk
      - Ramps of 0.5 mV a clock only through windows, 5 mV a clock between them, and the
-       threshold bench on the analog chain. A whole-circuit clock is timed at typical.
+       threshold bench on the analog chain. The fall and level benches search each
+       threshold in two passes, 2 mV a clock and then 0.5 mV a clock from 2.5 mV back. A
+       whole-circuit clock is timed at typical.
      - CI wall time and the timed clock, stated in the README
    * - C1
      - The hysteresis bench forced the control itself, so lvlup wired to RST_N instead of
@@ -97,9 +99,11 @@ that is not built yet and have no test or run yet.
        the window and report it as a pass, for thresholds and hysteresis alike.
      - a wrong figure can pass
      - A threshold counts only when the strobe before it gave the other decision within
-       0.5 mV of rail, or the measurement fails. Every slow window starts at least four
-       clocks outside the allowed range.
-     - tcltest case threshold-fast-ramp; fall and hyst benches
+       0.5 mV of rail, or the measurement fails. The hyst bench's slow window starts
+       outside the allowed range. In a two-pass search the first pass's turn, 2 mV from the
+       strobe before it, never counts, and the 0.5 mV pass starts five of its steps back
+       from that turn.
+     - tcltest cases threshold-fast-ramp and search-one-pass; fall, level and hyst benches
    * - L1
      - The model would take its charge ratios from AC runs of the array alone (rail to top
        about 2.83) but the residual offset from a clocked run, where the input pair's
@@ -164,12 +168,13 @@ that is not built yet and have no test or run yet.
        deck at three corners.
      - CI time at risk
      - The function, hyst, step and supply benches power up in 0.35 us, which releases
-       RST_N at 10 us at every corner, and start their stimulus at 13 us instead of 24 us.
-       The hyst run ends when RST_N is released in its rising window and the fall run one
-       clock after the first low decision of its window, with the windows and the 0.5 mV
-       slope unchanged. The model's parameters, vfall_model and the model fault come from
+       RST_N at 10 us at every corner, and start their stimulus at 13 us instead of 24 us
+       (11 us in the function, hyst and step benches since the threshold set).
+       The hyst run ends when RST_N is released and the fall run when the sequencer's
+       flop takes the low decision that ends its second pass, as both search in two passes
+       with a 0.5 mV second pass (R9). The model's parameters, vfall_model and the model fault come from
        the params bench, which makes only block runs, and the model bench alone runs the
-       fall deck.
+       fall deck's circuit for the model.
      - README's table of runs, clocks and seconds for each bench (make benchtime), from
        the clean-clone CI run
    * - M3
@@ -232,15 +237,16 @@ that is not built yet and have no test or run yet.
      - One chain run a code and corner finds the falling threshold with hysteresis
        released, then holds hysteresis on and finds the rising threshold, and prints
        vfall_v, vrise_v and hyst_mv from that one run.
-     - level bench at codes 01, 10 and 11, every corner (rows level_threshold_01,
-       level_threshold_10, level_threshold_11 and level_hysteresis), and at code 11 in
-       the mismatch run (row level_mismatch)
+     - level bench at codes 01, 10 and 11, every corner (rows level_threshold and
+       level_hysteresis, each run at thr = 1, 2 and 3), and at code 11 in the mismatch run
+       (row level_mismatch)
    * - T3
      - Separate fall and rise runs and a mode-change bench with its own power-up added 8 to
        10 minutes of CI.
      - CI time at risk
-     - Both level rows read one run, whose rising window starts 8 mV above the falling
-       threshold, less than the least hysteresis the row admits. The code change rides on
+     - Both level rows read one run, whose rising search starts 8 mV above the falling
+       threshold, less than the least hysteresis the row admits, and which searches each
+       threshold in two passes. The code change rides on
        the step bench after its rail step, and the step bench takes the first fall of
        RST_N after each step.
      - step bench, every corner (rows reset_delay, level_change_released and

@@ -328,3 +328,21 @@ result to seven significant digits, so no move below one unit there can be judge
 now counts a move within that resolution as none, and the clkgen bench reads every drive as
 a level of 1, 0 or -1 against 0.9 and 0.1 of VDDA instead of as a voltage that sits at a
 rail.
+
+CI over 45 minutes with the threshold set
+-----------------------------------------
+
+The first complete CI run with the threshold set (commit a8ac21d, whose fall and level
+benches already searched in two passes) took 2772 s against the aim of 45 minutes. The code
+flops and group drives of clkgen and the two lvlup cells add 68 transistors to the 239 of
+the analog chain. On the fall bench at tt the time points and Newton iterations stayed the
+same (37,276 against 37,014 iterations over the first 12 us) while the device load time
+grew from 47 s to 63 s, so every chain and whole-circuit clock costs about a third more,
+and the 17 level runs added about 2,300 s on one thread. The fall, level and hyst benches
+now search each threshold in two passes, 2 mV a clock to the first decision of the new
+sign and then 0.5 mV a clock from 2.5 mV back, with the same 0.5 mV step and strobe check
+on the figure. At tt the fall run went from 27 clocks and 165 s to 14 clocks and 76 s, a
+level run at code 11 from 248 s to 132 s, and the hyst run from the 65 to 67 clocks of that
+CI run to 42. The function, step and hyst benches start their stimulus at 11 us instead of
+13 us, the function rail moves 40 mV a clock instead of 20, and the step run ends 0.3 us
+after its last assertion.

@@ -279,28 +279,33 @@ parallel, CLK swings from 0 to VDDA with 5 ns edges through 1 kohm, and RST_N lo
 sg13g2_buf_1 input. In the function, hyst, step and supply benches the supplies ramp up in
 0.35 us, and VREF and IBIAS rise with VDDA and are held from VDDA = 1.2 V on, as a bandgap
 holds them. RST_N is then released at 10 us at every corner, and the rail's stimulus starts at
-13 us, three clocks later. A 1 us ramp releases it at 11 us, and a 0.2 us ramp makes the
+11 us in the function, hyst and step benches and at 13 us in the supply bench. A 1 us ramp releases it at 11 us, and a 0.2 us ramp makes the
 guard clamp an accepted point at the fast corner. The powerup and powerlate benches ramp
 their supplies as the table gives.
 
 Thresholds are read at the strobe of the first decision of the new sign, and a threshold
-counts only if the strobe before it gave the other decision within 0.5 mV of rail. The rail
-ramps at 0.5 mV a clock through falling windows that start 0.5 mV outside the allowed range,
-and at up to 5.4 mV a clock before them. The fall run ends one clock after the sequencer's
-flop has taken the first low decision of its window (ngspice's stop). The hyst and level
-runs then go on in the same run: with hysteresis held, the rail holds for two clocks, rises
-8 mV in two clocks, less than the 10 mV least hysteresis, and then 0.5 mV a clock. The hyst
-run ends when RST_N is released, the level run one clock after the first high decision, and
-the powerup run one clock after RST_N is first released. A run in which that never happens
-runs out its ramp and fails.
+counts only if the strobe before it gave the other decision within 0.5 mV of rail. The fall
+level and hyst runs search each threshold in two passes. A first pass at 2 mV a clock runs
+until the first decision of the new sign (ngspice's stop, on the sequencer's flop in the
+fall and level runs and on the decision itself in the hyst run), and a second pass starts
+again 2.5 mV back from that strobe and moves 0.5 mV a clock, which gives the threshold. In
+the hyst run the sequencer counts the first pass's decision once and then the other sign, so
+RST_N moves only in a second pass. The falling first passes start 8.5 mV outside the allowed
+range. After the falling threshold the hyst and level runs go on in the same run: with
+hysteresis held, the rail holds for a clock, while the control reaches the hysteresis unit
+at the next rise of p1, and rises 8 mV in a clock, less than the 10 mV least hysteresis,
+before the rising first pass. The fall and level runs end with the decision that ends their
+last pass, the hyst run when RST_N is released, the step run 0.3 us after RST_N falls past
+its second step, and the powerup run one clock after RST_N is first released. A run in
+which that never happens runs out its ramp and fails.
 
 | bench | circuit | figures |
 |---|---|---|
-| function | whole circuit, rail 1.2 V down to 1.04 V from 13 us and back | ok, and a table of every decision and RST_N |
-| fall | analog chain and crossings, hysteresis released, window 1.0885 to 1.0715 V from 7.6 us | vfall_v |
-| level | analog chain and crossings at codes 01, 10 and 11 (thr), window from 8.5 mV above to 8.5 mV below the level from 7.6 us, then hysteresis held and a rising window to 28 mV above the level | vfall_v, vrise_v, hyst_mv, vfall_error_mv |
-| hyst | whole circuit, window 1.0885 to 1.0715 V from 17 us, then a rising window to 1.110 V from 8 mV above the rail at which RST_N fell | vfall_v, vrise_v, hyst_mv, rst_fall_v, rst_rise_v |
-| step | whole circuit, rail from 1.2 to 1.0 V in 1 us at 13.2 us; code 11 at 20.25 us and 00 at 30.25 us | delay_us, level_released, level_delay_us |
+| function | whole circuit, rail 1.2 V down to 1.04 V from 11 us and back, 40 mV a clock | ok, and a table of every decision and RST_N |
+| fall | analog chain and crossings, hysteresis released, first pass from 1.0885 V at 4.6 us toward 1.0715 V | vfall_v |
+| level | analog chain and crossings at codes 01, 10 and 11 (thr), first pass from 8.5 mV above the level at 4.6 us toward 8.5 mV below it, then hysteresis held and a rising first pass toward 28 mV above the level | vfall_v, vrise_v, hyst_mv, vfall_error_mv |
+| hyst | whole circuit, first pass from 1.0885 V at 12 us toward 1.0715 V, then a rising first pass toward 1.110 V from 8 mV above the rail at which RST_N fell | vfall_v, vrise_v, hyst_mv, rst_fall_v, rst_rise_v |
+| step | whole circuit, rail from 1.2 to 1.0 V in 1 us at 11.2 us; code 11 at 15.25 us and 00 at 25.25 us | delay_us, level_released, level_delay_us |
 | powerup | whole circuit, VDDA, VDDL and VCORE ramp together in 10 us and 100 us | release_rail_v |
 | powerlate | whole circuit, VDDL and a 1.088 V rail first, VDDA 20 us later | late_rst_max_v |
 | supply | whole circuit, six whole clocks from 13 us with reset released | idd_ua |
@@ -310,7 +315,7 @@ runs out its ramp and fails.
 | clkgen, latch, frontend, settle, xdown, lvlup | one block each | the block's own budget; the latch also latch_offset_mv |
 | injection | preamp on cap_cmim stand-ins for the array (signoff/preamp.toml and resaz.toml) | inj_mv; p1e_mv, p1eb_mv, coupling_mv |
 | ratio | command: AC runs of the extracted sampler alone (signoff/sampler.toml) | ratio_err_mv and ratio_err_01_mv to ratio_err_11_mv, threshold_v, top_rail_ff, top_hyst_ff, top_ref_ff, top_a_ff, top_b_ff, drive_coupling_mv, hyst_shift_mv |
-| model, falsetrip | command: block runs, the real-number model in Icarus, and the fall deck (see Model) | vfall_model_v, agree_mv; false_resets |
+| model, falsetrip | command: block runs, the real-number model in Icarus, and the fall deck's circuit on one 0.5 mV a clock ramp (see Model) | vfall_model_v, agree_mv; false_resets |
 | logic, flow | command: the sequencer's bench and reset test; its OpenROAD flow (see Sequencer) | failures, reset_unknowns; setup_slack_ns, hold_slack_ns, route_violations |
 
 The pm bench counts settle_taus, the unity-gain time constants of the autozero loop, in the
@@ -373,9 +378,10 @@ Three command benches of signoff/resaz.toml make these block runs and write the 
 into model_parameters.svh in their run folder, which both testbenches include
 (benches/model_icarus.tcl runs them in Icarus). `params` prints the parameters and the
 model's own threshold with its noise off on a rail falling 10 uV a clock (vfall_model_v,
-held to 1.072 to 1.088 V by the row vfall_model). `model` runs the model and the fall deck
-on transistors on the fall bench's ramp (agree_mv, row model_agreement), and is the only
-bench that runs the fall deck for the model. `falsetrip` is described below.
+held to 1.072 to 1.088 V by the row vfall_model). `model` runs the model and the fall deck's
+circuit on transistors on one ramp, 1.0885 V falling 0.5 mV a clock from 4.6 us, the fall
+bench's window and step in a single pass (agree_mv, row model_agreement), and is the only
+bench that runs that circuit for the model. `falsetrip` is described below.
 
 `make falsetrip` runs 200,000 model compares with the rail 1 mV above the model's threshold
 computed from its parameters, noise on, at seed 1 and the typical corner, and writes
