@@ -144,12 +144,14 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from one run of the project's CI (``make test``) on a clean clone
-of commit 8e2b63e, at the typical (tt, 3.3 V, 27 C), slow (ss, 2.97 V, -40 C, wcs passives)
+of commit 6c8a740, at the typical (tt, 3.3 V, 27 C), slow (ss, 2.97 V, -40 C, wcs passives)
 and fast (ff, 3.63 V, 125 C, bcs passives) corners. The source column says what was
 simulated: the extracted sampler, preamp and latch layouts (capacitance only) with clkgen,
 por, the crossings and the sequencer as schematics, the schematics alone, or the
 real-number model, and names the bench. A value is
-the range over the three corners, or the one corner at which its row is held.
+the range over the three corners, or the one corner at which its row is held. The rows at
+codes 01, 10 and 11 and the code change hold the project's own limits (signoff/resaz.toml),
+and every other limit is the specification's.
 
 .. list-table::
    :header-rows: 1
@@ -160,26 +162,46 @@ the range over the three corners, or the one corner at which its row is held.
      - value
      - unit
      - source
-   * - falling threshold, 0.5 mV a clock
+   * - falling threshold, 0.5 mV second pass
      - 1.072 to 1.088
-     - 1.0795
+     - 1.0795 to 1.0800
      - V
      - extracted sampler, preamp and latch (fall)
    * - falling threshold, 8 mismatch samples a corner
      - 1.072 to 1.088
-     - 1.0785 to 1.0800
+     - 1.0790 to 1.0810
      - V
      - extracted sampler, preamp and latch (fall)
    * - rising threshold
      -
-     - 1.0958 to 1.0963
+     - 1.0957 to 1.0962
      - V
      - extracted sampler, preamp and latch (hyst)
    * - hysteresis
      - 10 to 20
-     - 16.0 to 16.5
+     - 15.9 to 16.4
      - mV
      - extracted sampler, preamp and latch (hyst)
+   * - falling threshold at codes 01, 10 and 11, from 1.020, 0.960 and 0.900 V
+     - -8 to 8
+     - -0.547 to -0.045
+     - mV
+     - extracted sampler, preamp and latch (level)
+   * - hysteresis at codes 01, 10 and 11
+     - 10 to 20
+     - 13.5 to 15.5
+     - mV
+     - extracted sampler, preamp and latch (level)
+   * - falling threshold at code 11, 8 mismatch samples at tt, from 0.900 V
+     - -8 to 8
+     - -0.545 to 0.455
+     - mV
+     - extracted sampler, preamp and latch (level)
+   * - RST_N asserted after the code returns from 11 to 00, rail at 1.0 V
+     - at most 5
+     - 2.754
+     - us
+     - extracted sampler, preamp and latch (step)
    * - trip noise at 125 C (estimate)
      - at most 300
      - 201.4 to 224.0
@@ -197,12 +219,12 @@ the range over the three corners, or the one corner at which its row is held.
      - extracted sampler, preamp and latch (powerup)
    * - preamp phase margin in the autozero loop
      - at least 60
-     - 87.5 to 88.6
+     - 87.0 to 88.2
      - deg
      - extracted sampler, preamp and latch (pm)
    * - supply current, VDDA and VDDL, tt
      - at most 60
-     - 24.3
+     - 24.7
      - uA
      - extracted sampler, preamp and latch (supply)
    * - power-on reset release, VDDA
@@ -215,11 +237,16 @@ the range over the three corners, or the one corner at which its row is held.
      - 46.0 to 50.7
      - dB
      - extracted sampler, preamp and latch (frontend)
-   * - charge-ratio threshold error
+   * - charge-ratio threshold error, code 00
      - -1 to 1
-     - 0.0018 to 0.0023
+     - 0.0018 to 0.0022
      - mV
-     - extracted sampler, preamp and latch (ratio)
+     - extracted sampler (ratio)
+   * - charge-ratio threshold error, codes 01, 10 and 11
+     - -1 to 1
+     - -0.0125 to 0.0026
+     - mV
+     - extracted sampler (ratio)
    * - model's falling threshold
      - 1.072 to 1.088
      - 1.0793 to 1.0796
@@ -252,18 +279,24 @@ RST_N follows a threshold with a lag set by the counts.
      - note
    * - rail falls through the falling threshold
      - 1.5 us
-     - two low decisions; on the hyst bench's 0.5 mV a clock ramp RST_N falls at a rail
-       of 1.0785 to 1.0790 V (rst_fall_v)
+     - two low decisions; in the hyst bench's 0.5 mV second pass RST_N falls at a rail
+       of 1.0786 to 1.0791 V (rst_fall_v)
    * - rail rises through the rising threshold
      - 7.5 us
-     - eight high decisions; on the same ramp RST_N rises at a rail of 1.0995 to
-       1.1000 V (rst_rise_v)
+     - eight high decisions; in the rising second pass RST_N rises at a rail of 1.0995
+       to 1.1000 V (rst_rise_v)
    * - rail steps from 1.2 to 1.0 V in 1 us
      - 2.804 us at most
      - step bench, every corner, limit 5 us
    * - power-on reset released
      - two clock edges, then eight high decisions
      - the synchroniser and the release count
+   * - threshold code changes
+     - one or two clocks to the first compare, then the counts
+     - clkgen takes the code at the next rise of p1, 89 to 96 ns after CLK rises, and
+       the compare decided at the CLK rise after that is the first at the new code; code
+       11 back to 00 at a rail of 1.0 V, changed in mid phase 2, asserts RST_N 2.754 us
+       later at most (step bench, every corner)
 
 Power-up
 --------
@@ -273,7 +306,8 @@ ramps of 10 us, 100 us and 1 ms) and VDDL is present, the power-on reset holds R
 and its zero-current state holds reset as well. The power-on reset puts the sequencer in
 its asserted state with hysteresis on, so a rail that is up before VDDA but lies between
 the two thresholds keeps RST_N low. With VDDA, VDDL and VCORE ramping together, RST_N is
-first released at a rail of 1.188 (100 us ramp) to 1.200 (10 us ramp) V, above the rising threshold.
+first released at a rail of 1.188 (100 us ramp) to 1.200 (10 us ramp) V, above the rising
+threshold.
 
 .. image:: powerup.png
 
@@ -300,20 +334,22 @@ every decision high, and only the power-on reset would hold RST_N.
 Threshold, corners and mismatch
 -------------------------------
 
-The plots are drawn by ``make plots`` with the gnuplot scripts in doc/plots. The ramp, noise
-and power-up plots come from runs of commit 32716ad at tt, the corners plot from the CI run
-of commit 36424a5, and each names its run, corner and netlist beneath it.
+The plots are drawn by ``make plots`` with the gnuplot scripts in doc/plots. The ramp,
+noise, power-up and code-change plots come from runs of commit 90357fc at tt, whose benches
+and cells are those of commit 6c8a740, the corners plot from the CI run of commit 6c8a740,
+and each names its run, corner and netlist beneath it. The ramp plot shows the fall bench's
+two passes, 2 mV a clock to the first low decision and 0.5 mV a clock from 2.5 mV above it.
 
 .. image:: threshold_ramp.png
 
 .. image:: threshold_corners.png
 
 The falling threshold is set by the extracted array's charge ratio, 126/70 of VREF within
-0.0023 mV at the rail, less a residual offset of the autozeroed extracted preamp and latch
+0.0022 mV at the rail, less a residual offset of the autozeroed extracted preamp and latch
 of 0.43 to 0.71 mV. Mismatch (8 fixed-seed samples at each corner) spreads it over
-1.0785 to 1.0800 V.
+1.0790 to 1.0810 V.
 
-.. list-table:: Falling threshold on the fall bench's 0.5 mV ramp (V)
+.. list-table:: Falling threshold on the fall bench's 0.5 mV second pass (V)
    :header-rows: 1
    :widths: 50 15 15 15
 
@@ -321,19 +357,88 @@ of 0.43 to 0.71 mV. Mismatch (8 fixed-seed samples at each corner) spreads it ov
      - tt
      - slow
      - fast
-   * - every block a schematic (``signoff sim --schematic``, commit 8e2b63e)
-     - 1.079548
-     - 1.079548
-     - 1.079048
-   * - sampler, preamp and latch extracted (CI run of commit 8e2b63e)
-     - 1.079548
-     - 1.079548
-     - 1.079548
+   * - every block a schematic (``signoff sim --schematic``, commit 6c8a740)
+     - 1.079453
+     - 1.079453
+     - 1.079453
+   * - sampler, preamp and latch extracted (CI run of commit 6c8a740)
+     - 1.079453
+     - 1.079953
+     - 1.079453
 
-At fast the extracted chain turns one ramp step earlier than the schematic, a shift of no
-more than 0.5 mV, and at tt and slow both turn at the same step.
+At slow the extracted chain turns one step earlier than the schematic, a shift of no more
+than 0.5 mV, and at tt and fast both turn at the same step.
 
 .. image:: trip_noise.png
+
+Threshold set
+-------------
+
+The code thr_l[1:0] parks reference units, group A (7 units) for thr[0] and group B (14
+units) for thr[1]. A parked group sits at VREF in both phases and moves no charge, so C_T
+stays 196 units and the falling threshold is 70 rail units against the active reference
+units. Hysteresis keeps each rising threshold at 70/69 of its falling one.
+
+.. list-table:: Design values
+   :header-rows: 1
+   :widths: 10 22 18 18 22
+
+   * - code
+     - active reference units
+     - falling (V)
+     - rising (V)
+     - rail set point (V)
+   * - 00
+     - 126
+     - 1.080
+     - 1.0957
+     - 1.200
+   * - 01
+     - 119
+     - 1.020
+     - 1.0348
+     - 1.133
+   * - 10
+     - 112
+     - 0.960
+     - 0.9739
+     - 1.067
+   * - 11
+     - 105
+     - 0.900
+     - 0.9130
+     - 1.000
+
+Each falling threshold is 90% of a set point of the rail. The table below comes from the CI
+run of commit 6c8a740, with the sampler, preamp and latch extracted and clkgen and the
+crossings as schematics. Codes 01, 10 and 11 are read from one run of the level bench a code
+and corner, which finds the falling threshold with hysteresis released and then the rising
+one with hysteresis held. Code 00 comes from the hyst bench, which runs the whole circuit
+with the sequencer driving hysteresis; the fall bench reads its falling threshold on its own
+0.5 mV steps as 1.0795 to 1.0800 V.
+
+.. list-table:: Thresholds of each code at each corner
+   :header-rows: 1
+   :widths: 10 22 16 16 16
+
+Every falling threshold lies 0.05 to 0.70 mV below its level, the chain's residual offset
+read on 0.5 mV steps. The hysteresis is 1/69 of the falling threshold, 15.7 mV at code 00 and
+13.0 mV at code 11, and each figure reads two thresholds on 0.5 mV steps, so it lies up to
+1 mV above that. In the fixed-seed mismatch run at code 11 (8 samples at tt) the falling
+threshold lies -0.545 to 0.455 mV from 0.900 V.
+
+Two lvlup cells bring the code into the VDDA domain, and clkgen takes it with hyst at the
+rise of p1, 89 to 96 ns after CLK rises (the clkgen bench's strobe delay, the strobe's lead
+on the fall of p2 and the gap to p1, over the corners). In phase 1 every group is on VREF
+either way, so the code first acts in the phase 2 that follows, in the compare decided at the
+next CLK rise, and a change later in the clock waits for the next rise of p1. From that
+compare the sequencer's counts apply: a threshold raised above the rail asserts RST_N after
+two low decisions, and a threshold lowered below a rail that holds reset releases RST_N after
+eight high ones. In the step bench, with the rail at 1.0 V and reset asserted, code 11 at
+15.25 us (mid phase 2) releases RST_N at 24.0 us, and code 00 at 25.25 us asserts it again
+2.754 us later at every corner.
+
+.. image:: level_change.png
 
 Real-number model
 -----------------
@@ -350,7 +455,9 @@ latch. The residual
 offset comes from a clocked run of clkgen, array, preamp and latch on a rail held at the
 threshold of the AC ratios and 2 mV either side, as the top plate's change over the compare
 phase referred to the rail by the slope of the same run. No parameter is taken from the fall
-deck, which only the agreement run simulates.
+deck's circuit, which only the agreement run simulates, on its own ramp of 0.5 mV a clock
+from 1.0885 V. C_F is the active reference units of the code (model input thr), and C_T
+stays 196 units at every code.
 
 .. list-table::
    :header-rows: 1
@@ -368,10 +475,22 @@ deck, which only the agreement run simulates.
      - 0.34408
      - 0.34475
      - 0.34327
-   * - C_F/C_T
+   * - C_F/C_T, code 00 (126 units)
      - 0.62832
      - 0.62955
      - 0.62685
+   * - C_F/C_T, code 01 (119 units)
+     - 0.59341
+     - 0.59457
+     - 0.59202
+   * - C_F/C_T, code 10 (112 units)
+     - 0.55851
+     - 0.55960
+     - 0.55720
+   * - C_F/C_T, code 11 (105 units)
+     - 0.52360
+     - 0.52462
+     - 0.52237
    * - threshold of the ratios (V)
      - 1.08000
      - 1.08000
@@ -389,22 +508,22 @@ deck, which only the agreement run simulates.
      - 0.1773
      - 0.1997
    * - residual offset V_res (mV at the rail)
-     - 0.582
-     - 0.434
-     - 0.712
+     - 0.577
+     - 0.430
+     - 0.707
    * - trip noise (uV rms at the rail, corner temperature)
      - 180.1
      - 149.6
      - 224.0
    * - model's threshold (V)
      - 1.07942
-     - 1.07956
-     - 1.07928
-   * - model on the fall ramp (V)
+     - 1.07957
+     - 1.07929
+   * - model on the agreement ramp (V)
      - 1.07905
      - 1.07955
      - 1.07905
-   * - transistors on the fall ramp (V)
+   * - transistors on the agreement ramp (V)
      - 1.07955
      - 1.07955
      - 1.07955
@@ -413,8 +532,8 @@ V_latch is added to the preamp's output in the model, so it carries the opposite
 latch bench's offset (vaz less in at the turn), which comes from another staircase.
 
 The model's falling threshold, on a rail falling 10 uV a clock, is held to the
-specification's 1.072 to 1.088 V by a row of the project's own (vfall_model). On the fall
-bench's ramp the model and the transistors turn at the same 0.5 mV step at slow. At tt and
+specification's 1.072 to 1.088 V by a row of the project's own (vfall_model). On the
+agreement ramp the model and the transistors turn at the same 0.5 mV step at slow. At tt and
 fast the model's threshold lies just below the transistors' step, and it turns one step
 later.
 
@@ -433,7 +552,7 @@ Sequencer
    * - check
      - limit
      - result
-   * - logic bench failures (34,659 compared clocks)
+   * - logic bench failures (34,977 compared clocks)
      - 0
      - 0
    * - unknown outputs after reset
@@ -468,7 +587,7 @@ beside the centre and three point-symmetric pairs. Each group has its own Metal4
 under the plates, its own bus below the array and its own switch pair in the row of ten
 switches. The top plate couples 0.542 fF a unit to its own group's bottom plate outside the
 units (0.546 fF in group A), in the proportion of the unit counts, so the ratio of every
-code holds (ratio bench, signoff/sampler.toml, -0.012 to 0.003 mV at the rail over the
+code holds (ratio bench, signoff/sampler.toml, -0.0125 to 0.0026 mV at the rail over the
 codes and corners).
 
 Comparator layout

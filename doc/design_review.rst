@@ -169,12 +169,12 @@ that is not built yet and have no test or run yet.
      - CI time at risk
      - The function, hyst, step and supply benches power up in 0.35 us, which releases
        RST_N at 10 us at every corner, and start their stimulus at 13 us instead of 24 us
-       (11 us in the function, hyst and step benches since the threshold set).
-       The hyst run ends when RST_N is released and the fall run when the sequencer's
-       flop takes the low decision that ends its second pass, as both search in two passes
-       with a 0.5 mV second pass (R9). The model's parameters, vfall_model and the model fault come from
-       the params bench, which makes only block runs, and the model bench alone runs the
-       fall deck's circuit for the model.
+       (11 us in the function, hyst and step benches since the threshold set). The hyst
+       run ends when RST_N is released and the fall run when the sequencer's flop takes
+       the low decision that ends its second pass, as both search in two passes with a
+       0.5 mV second pass (R9). The model's parameters, vfall_model and the model fault
+       come from the params bench, which makes only block runs, and the model bench alone
+       runs the fall deck's circuit for the model.
      - README's table of runs, clocks and seconds for each bench (make benchtime), from
        the clean-clone CI run
    * - M3

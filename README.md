@@ -28,29 +28,30 @@ current from the rail.
 
 Every figure in this table comes from one run of `.ci/run` (`make test`: `signoff run` on
 signoff/latch.toml, preamp.toml, resaz.toml and sampler.toml) on a clean clone of commit
-8e2b63e with an empty HOME, on 8 cores. All four configurations ended in SIGNOFF PASS. The
+6c8a740 with an empty HOME, on 8 cores. All four configurations ended in SIGNOFF PASS. The
 sampler, the preamp and the latch are simulated from their extracted layouts (capacitance
 only) in every bench that holds them, and clkgen, por, xdown, lvlup and the sequencer from
 their schematics, with transistors, and the nets between blocks carry estimated wire loads.
 model_agreement compares the real-number model, whose parameters come from block runs alone,
 with those transistors, and the logic and flow rows judge the sequencer's RTL and its routed
-layout. The mismatch row has 8 fixed-seed samples at each corner. The table is the
-specification's rows as `make table TABLE_ROWS=signoff/resaz.limits.toml` prints them from
-that run (worst of corners by tcl/measure.tcl, and the span at each corner), with the
-extracted sampler's ratio row of signoff/sampler.toml.
+layout. The mismatch row has 8 fixed-seed samples at each corner. Every row is at threshold
+code 00. The table is the specification's rows as `make table
+TABLE_ROWS=signoff/resaz.limits.toml` prints them from that run (worst of corners by
+tcl/measure.tcl, and the span at each corner), with the extracted sampler's ratio rows of
+signoff/sampler.toml, one a code.
 
 | row | limit | worst | at | tt | slow | fast |
 |---|---|---|---|---|---|---|
 | function_tt | at least 1 | 1 | tt | 1 |  |  |
 | function | at least 1 | 1 | tt | 1 | 1 | 1 |
-| fall_threshold (V) | 1.072 to 1.088 | 1.0795 | tt | 1.0795 | 1.0795 | 1.0795 |
-| fall_threshold_mismatch (V) | 1.072 to 1.088 | 1.0785 | fast sample 5 | 1.079 to 1.08 | 1.079 to 1.08 | 1.0785 to 1.0795 |
-| hysteresis (mV) | 10 to 20 | 16.503 | slow | 16.003 | 16.503 | 16.503 |
+| fall_threshold (V) | 1.072 to 1.088 | 1.0795 | tt | 1.0795 | 1.08 | 1.0795 |
+| fall_threshold_mismatch (V) | 1.072 to 1.088 | 1.079 | tt sample 7 | 1.079 to 1.0805 | 1.0795 to 1.081 | 1.079 to 1.0805 |
+| hysteresis (mV) | 10 to 20 | 16.438 | slow | 15.938 | 16.438 | 16.438 |
 | trip_noise (uV rms) | at most 300 | 224 | fast temp=125 | 211.8 | 201.4 | 224 |
 | reset_delay (us) | at most 5 | 2.8043 | slow | 2.804 | 2.8043 | 2.8038 |
-| powerup_hold (V) | at least 1.0957 | 1.188 | tt tramp=100u | 1.188 to 1.2 | 1.188 to 1.2 | 1.188 to 1.2 |
-| preamp_pm (deg) | at least 60 | 87.527 | tt | 87.527 | 87.986 | 88.594 |
-| supply_current (uA) | at most 60 | 24.306 | tt | 24.306 |  |  |
+| powerup_hold (V) | at least 1.0957 | 1.188 | fast tramp=100u | 1.188 to 1.2 | 1.1881 to 1.2 | 1.188 to 1.2 |
+| preamp_pm (deg) | at least 60 | 87.049 | tt | 87.049 | 87.488 | 88.153 |
+| supply_current (uA) | at most 60 | 24.664 | tt | 24.664 |  |  |
 | por_startup (V) | at most 2.97 | 2.767 | fast tramp=10u | 2.5146 to 2.6987 | 2.4981 to 2.6547 | 2.54 to 2.767 |
 | model_agreement (mV) | at most 2 | 0.4984 | tt | 0.4984 | 0.0016 | 0.4984 |
 | logic_bench | at most 0 | 0 | tt | 0 |  |  |
@@ -58,35 +59,56 @@ extracted sampler's ratio row of signoff/sampler.toml.
 | flow_setup_slack (ns) | at least 0 | 19.356 | tt | 19.356 |  |  |
 | flow_hold_slack (ns) | at least 0 | 0.12244 | tt | 0.12244 |  |  |
 | flow_violations | at most 0 | 0 | tt | 0 |  |  |
-| fall_threshold_4mv (V), stretch | 1.076 to 1.084 | 1.0795 | tt | 1.0795 | 1.0795 | 1.0795 |
+| fall_threshold_4mv (V), stretch | 1.076 to 1.084 | 1.0795 | tt | 1.0795 | 1.08 | 1.0795 |
 | false_reset, stretch | at most 0 | 0 | tt | 0 | 0 | 0 |
-| ratio_error (mV) | -1.0 to 1.0 | 0.0023 | fast | 0.002 | 0.0018 | 0.0023 |
+| ratio_error (mV) | -1.0 to 1.0 | 0.0022 | fast | 0.002 | 0.0018 | 0.0022 |
+| ratio_error_01 (mV) | -1.0 to 1.0 | -0.0125 | fast | -0.0114 | -0.0104 | -0.0125 |
+| ratio_error_10 (mV) | -1.0 to 1.0 | 0.0026 | fast | 0.0022 | 0.0021 | 0.0026 |
+| ratio_error_11 (mV) | -1.0 to 1.0 | -0.0121 | fast | -0.0111 | -0.0101 | -0.0121 |
 
 The logic and flow rows run once, with no corner: the flow times its own slow and fast
 libraries. The model's own falling threshold (row vfall_model, params bench) is 1.0793 to
-1.0796 V, and the transistors turn at the 1.07955 V step of the fall bench's ramp at every
-corner. On that ramp the model turns at the same step at slow and one 0.5 mV step later at
-tt and fast, where its threshold (1.07942 and 1.07928 V) lies just below the step, so
-agree_mv is 0.0016 to 0.4984 mV. With RST_N read instead of the decision, the thresholds lag
-by the counts (rst_fall_v 1.0785 to 1.0790 V, rst_rise_v 1.0995 to 1.1000 V). The project's
-own rows are all met in the same run and are listed in signoff/resaz.toml; `make table`
-prints them all. Among them, clock_coupling (the p1e and p1eb charge onto top through the
-extracted preamp, referred to the rail) is -0.041 to -0.018 mV against 0.24 mV, and
-latch_pedestal on the extracted latch is -0.055 to 0.090 mV. The preamp's injection row of
-signoff/preamp.toml reads 0.013 to 0.018 mV and the latch's decision row of
-signoff/latch.toml 2.55 to 2.96 ns. All five planted faults were caught, and the three drawn
-blocks passed DRC, LVS and extraction. The pending list is empty.
+1.0796 V, and the transistors turn at the 1.07955 V step of the agreement ramp (0.5 mV a
+clock from 1.0885 V) at every corner. On that ramp the model turns at the same step at slow
+and one 0.5 mV step later at tt and fast, where its threshold (1.07942 and 1.07929 V) lies
+just below the step, so agree_mv is 0.0016 to 0.4984 mV. With RST_N read instead of the
+decision, the thresholds lag by the counts (rst_fall_v 1.0786 to 1.0791 V, rst_rise_v 1.0995
+to 1.1000 V). The project's own rows are all met in the same run and are listed in
+signoff/resaz.toml; `make table` prints them all. Among them, clock_coupling (the p1e and
+p1eb charge onto top through the extracted preamp, referred to the rail) is -0.041 to -0.018
+mV against 0.24 mV, and latch_pedestal on the extracted latch is -0.055 to 0.090 mV. The
+preamp's injection row of signoff/preamp.toml reads 0.013 to 0.018 mV and the latch's
+decision row of signoff/latch.toml 2.55 to 2.96 ns. All six planted faults were caught, and
+the three drawn blocks passed DRC, LVS and extraction. The pending list is empty.
+
+The threshold set's rows are the project's own (signoff/resaz.toml), from the same run.
+level_threshold and level_hysteresis come from one level run a code and corner at codes 01,
+10 and 11 (thr = 1, 2 and 3), level_mismatch from the same bench at code 11 in the mismatch
+run, 8 samples at tt, and the code change from the step bench with the rail at 1.0 V; the
+datasheet gives the thresholds of every code:
+
+| row | limit | worst | at | tt | slow | fast |
+|---|---|---|---|---|---|---|
+| park_ok | at least 1 | 1 | tt | 1 | 1 | 1 |
+| level_threshold (mV) | -8 to 8 | -0.547 | tt thr=1 | -0.547 to -0.545 | -0.047 to -0.045 | -0.547 to -0.544 |
+| level_hysteresis (mV) | 10 to 20 | 13.486 | fast thr=3 | 13.987 to 15.484 | 13.487 to 14.984 | 13.486 to 15.484 |
+| level_mismatch (mV) | -8 to 8 | -0.545 | tt thr=3 sample 3 | -0.545 to 0.455 |  |  |
+| level_change_released (V) | at least 0.9 | 1.08 | slow | 1.2 | 1.08 | 1.32 |
+| level_change (us) | at most 5 | 2.7543 | slow | 2.754 | 2.7543 | 2.7538 |
+
+level_threshold is the falling threshold less its level (1.020, 0.960 or 0.900 V), and
+level_change_released reads RST_N, which sits at VDDL once released.
 
 The falling threshold on the schematic and on the extracted netlists:
 
 | netlist | tt | slow | fast |
 |---|---|---|---|
-| every block a schematic (fall, `--schematic`, commit 8e2b63e) | 1.079548 | 1.079548 | 1.079048 |
-| sampler, preamp and latch extracted (CI run above) | 1.079548 | 1.079548 | 1.079548 |
+| every block a schematic (fall, `--schematic`, commit 6c8a740) | 1.079453 | 1.079453 | 1.079453 |
+| sampler, preamp and latch extracted (CI run above) | 1.079453 | 1.079953 | 1.079453 |
 
-Both columns read the fall bench's 0.5 mV ramp. At fast the extracted chain turns one step
-earlier than the schematic, a shift of one ramp step and no more than 0.5 mV, and at tt and
-slow both turn at the same step.
+Both rows read the fall bench's 0.5 mV second pass. At slow the extracted chain turns one
+step earlier than the schematic, a shift of one step and no more than 0.5 mV, and at tt and
+fast both turn at the same step.
 
 ### Bench time
 
@@ -99,43 +121,45 @@ their ramp give no clocks. A fault's runs are those of its rerun on the patched 
 | bench | runs | clocks a run | seconds | seconds a clock |
 |---|---|---|---|---|
 | fault az_dummy_phase (frontend) | 3 | 4 | 11 | 0.9 |
-| fault hyst_drive_inverted (params) | 3 |  | 387 |  |
+| fault group_a_park_inverted (clkgen) | 3 | 7 | 76 | 3.6 |
+| fault hyst_drive_inverted (params) | 3 |  | 537 |  |
 | fault hyst_equals_rst_n (logic) | 1 |  | 1 |  |
-| clkgen | 3 | 6 | 39 | 2.2 |
-| fall | 27 | 29 to 32 | 2904 | 3.6 |
-| falsetrip | 3 |  | 166 |  |
-| flow | 1 |  | 41 |  |
-| frontend | 3 | 4 | 10 | 0.8 |
-| function | 3 | 43 | 1077 | 8.3 |
-| hyst | 3 | 96 to 97 | 2316 | 8.0 |
-| injection | 3 | 4 | 23 | 1.9 |
-| latch | 4 | 17 | 159 | 2.3 |
+| clkgen | 3 | 7 | 79 | 3.8 |
+| fall | 27 | 12 to 15 | 2046 | 5.7 |
+| falsetrip | 3 |  | 225 |  |
+| flow | 1 |  | 45 |  |
+| frontend | 3 | 4 | 13 | 1.1 |
+| function | 3 | 30 | 1140 | 12.7 |
+| hyst | 3 | 38 to 43 | 1582 | 12.9 |
+| injection | 3 | 4 | 27 | 2.2 |
+| latch | 4 | 17 | 168 | 2.5 |
+| level | 17 | 21 to 25 | 2227 | 5.7 |
 | logic | 1 |  | 0 |  |
-| lvlup | 4 | 2 | 4 | 0.5 |
-| model | 3 |  | 478 |  |
-| noise | 3 |  | 1 |  |
-| params | 3 |  | 161 |  |
-| pm | 3 | 2 | 40 | 6.7 |
-| por | 12 |  | 11 |  |
-| porsense | 4 |  | 4 |  |
-| powerlate | 3 | 50 | 698 | 4.7 |
-| powerup | 6 | 30 to 120 | 2641 | 5.9 |
-| settle | 3 | 2 | 2 | 0.3 |
-| step | 3 | 21 | 512 | 8.1 |
-| supply | 1 | 19 | 150 | 7.9 |
-| xdown | 3 | 1 | 2 | 0.7 |
+| lvlup | 4 | 2 | 3 | 0.4 |
+| model | 3 |  | 597 |  |
+| noise | 3 |  | 2 |  |
+| params | 3 |  | 227 |  |
+| pm | 3 | 2 | 54 | 9.0 |
+| por | 12 |  | 13 |  |
+| porsense | 4 |  | 5 |  |
+| powerlate | 3 | 50 | 928 | 6.2 |
+| powerup | 6 | 18 to 100 | 2808 | 7.9 |
+| settle | 3 | 2 | 1 | 0.2 |
+| step | 3 | 28 | 1138 | 13.5 |
+| supply | 1 | 19 | 227 | 11.9 |
+| xdown | 3 | 1 | 3 | 1.0 |
 
-CI took 1983 s. Of that, signoff reports 1521 s for the spec rows of signoff/resaz.toml and
-257 s for its faults, and the two block configurations of the preamp and the latch took
-under a minute together. The rest went to the tcltest suite, the layout rule measurement
-and the sampler's configuration. The spec runs add up to 11,439 s on one thread each, so on
+CI took 2370 s. Of that, signoff reports 1748 s for the spec rows of signoff/resaz.toml and
+355 s for its faults, and the two block configurations of the preamp and the latch took
+about a minute together. The rest went to the tcltest suite, the layout rule measurement
+and the sampler's configuration. The spec runs add up to 13,558 s on one thread each, so on
 8 cores the spec rows are set by that sum. The three power-up runs with the 100 us ramp took
-648 to 679 s each. A whole-circuit clock cost about 8 s at the three corners and an
-analog-chain clock about 3.6 s. The CI run of commit 5055942, with the preamp and the latch
-as schematics, reported about 10 s and 3.3 s on the machine of its session, so the two are
-not a measure of what extraction costs. A later run of `.ci/run` on a clean clone of commit
-d0f1149, which changes only documents and records after 8e2b63e, printed the same results
-table and took 2137 s.
+665 to 787 s each. A whole-circuit clock cost about 13 s at the three corners and an
+analog-chain clock about 5.7 s. The CI run of 8e2b63e reported 8 s and 3.6 s on the machine
+of its session. On this session's machine the fall bench at tt spent a third more time a
+clock with the threshold set's clkgen flops, group drives and lvlup cells (68 transistors
+more in the chain) than without them, and the fall, level and hyst benches now search each
+threshold in two passes to keep CI under 45 minutes (see doc/failures.rst).
 
 Stock ngspice 45 stops every whole-chain transient with "timestep too small". Every
 simulation therefore runs with sim/osdi_guard.c preloaded, which mends how ngspice retries a
@@ -278,9 +302,10 @@ through 1 ohm, VREF is 0.600 V through 1 kohm, IBIAS is 1 uA fed from VDDA with 
 parallel, CLK swings from 0 to VDDA with 5 ns edges through 1 kohm, and RST_N loads an
 sg13g2_buf_1 input. In the function, hyst, step and supply benches the supplies ramp up in
 0.35 us, and VREF and IBIAS rise with VDDA and are held from VDDA = 1.2 V on, as a bandgap
-holds them. RST_N is then released at 10 us at every corner, and the rail's stimulus starts at
-11 us in the function, hyst and step benches and at 13 us in the supply bench. A 1 us ramp releases it at 11 us, and a 0.2 us ramp makes the
-guard clamp an accepted point at the fast corner. The powerup and powerlate benches ramp
+holds them. RST_N is then released at 10 us at every corner, and the rail's stimulus starts
+at 11 us in the function, hyst and step benches and at 13 us in the supply bench. A 1 us
+ramp releases it at 11 us, and a 0.2 us ramp makes the guard clamp an accepted point at the
+fast corner. The powerup and powerlate benches ramp
 their supplies as the table gives.
 
 Thresholds are read at the strobe of the first decision of the new sign, and a threshold
