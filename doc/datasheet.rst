@@ -335,7 +335,7 @@ Threshold, corners and mismatch
 -------------------------------
 
 The plots are drawn by ``make plots`` with the gnuplot scripts in doc/plots. The ramp,
-noise, power-up and code-change plots come from runs of commit 90357fc at tt, whose benches
+noise, power-up and code-change plots come from runs of commit 89408f2 at tt, whose benches
 and cells are those of commit 6c8a740, the corners plot from the CI run of commit 6c8a740,
 and each names its run, corner and netlist beneath it. The ramp plot shows the fall bench's
 two passes, 2 mV a clock to the first low decision and 0.5 mV a clock from 2.5 mV above it.
@@ -376,8 +376,8 @@ Threshold set
 
 The code thr_l[1:0] parks reference units, group A (7 units) for thr[0] and group B (14
 units) for thr[1]. A parked group sits at VREF in both phases and moves no charge, so C_T
-stays 196 units and the falling threshold is 70 rail units against the active reference
-units. Hysteresis keeps each rising threshold at 70/69 of its falling one.
+stays 196 units and the falling threshold is VREF times the active reference units over the
+70 rail units. Hysteresis keeps each rising threshold at 70/69 of its falling one.
 
 .. list-table:: Design values
    :header-rows: 1

@@ -411,7 +411,7 @@ proc corners {csv base} {
 
     write_data $base [list $nominal $samples]
     write_settings $base [dict create \
-        run "fall bench, tt, slow and fast with $count mismatch samples each, commit [csv_state $csv], [lindex [dict keys $netlists] 0]" \
+        run "fall bench, 3 corners, $count mismatch samples each, commit [csv_state $csv], [lindex [dict keys $netlists] 0]" \
         low $low \
         high $high]
 }
