@@ -159,7 +159,10 @@ analog-chain clock about 5.7 s. The CI run of 8e2b63e reported 8 s and 3.6 s on 
 of its session. On this session's machine the fall bench at tt spent a third more time a
 clock with the threshold set's clkgen flops, group drives and lvlup cells (68 transistors
 more in the chain) than without them, and the fall, level and hyst benches now search each
-threshold in two passes to keep CI under 45 minutes (see doc/failures.rst).
+threshold in two passes to keep CI under 45 minutes (see doc/failures.rst). A later run of
+`.ci/run` on a clean clone of commit 9077384, which changes only documents and plots after
+6c8a740, printed the same tables of the specification's and the project's rows, ended in
+SIGNOFF PASS on all four configurations and took 2394 s.
 
 Stock ngspice 45 stops every whole-chain transient with "timestep too small". Every
 simulation therefore runs with sim/osdi_guard.c preloaded, which mends how ngspice retries a
