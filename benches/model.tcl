@@ -48,11 +48,12 @@ switch -- $mode {
         # outside the window leaves agree_mv unprinted
         set fall_window 4.6e-6
         set fall_step 0.00051
-        set ramp {0 1.0885 4.6e-6 1.0885 38.6e-6 1.0715}
+        set ramp_end 38.6e-6
+        set ramp [list 0 1.0885 $fall_window 1.0885 $ramp_end 1.0715]
         set control [join [list .control \
-            {stop when time > 4.6u when v(q) < $&logic_half} \
-            {stop when time > 38.6u} \
-            {tran 5n 38.6u} \
+            "stop when time > $fall_window when v(q) < \$&logic_half" \
+            "stop when time > $ramp_end" \
+            "tran 5n $ramp_end" \
             {write fall.raw v(vcore) v(strobe) v(dec)} \
             .endc] \n]
         if {[catch {

@@ -61,24 +61,32 @@ proc measure::decisions {times strobe dec rail strobe_level dec_level read_after
     return $found
 }
 
-# time and rail of the first decision equal to sign after one of the other sign; the strobe
-# before it must lie within step of it, or a fast ramp could report an out-of-limit threshold
-proc measure::turn {decisions sign step {after 0}} {
+# the first decision equal to sign after one of the other sign, at or after after, and the
+# decision before it
+proc measure::first_change {decisions sign after} {
     set previous {}
     foreach decision $decisions {
         lassign $decision time rail value
         if {$time < $after} continue
         if {$previous ne "" && $value == $sign && [lindex $previous 2] != $sign} {
-            set distance [expr {abs($rail - [lindex $previous 1])}]
-            if {$distance > $step} {
-                error [format "decision at %.9g s follows a strobe %.3f mV away, more than the %.3f mV step" \
-                    $time [expr {$distance * 1e3}] [expr {$step * 1e3}]]
-            }
-            return [list $time $rail]
+            return [list $decision $previous]
         }
         set previous $decision
     }
     error "no decision changed to $sign"
+}
+
+# time and rail of the first decision equal to sign after one of the other sign; the strobe
+# before it must lie within step of it, or a fast ramp could report an out-of-limit threshold
+proc measure::turn {decisions sign step {after 0}} {
+    lassign [measure::first_change $decisions $sign $after] decision previous
+    lassign $decision time rail
+    set distance [expr {abs($rail - [lindex $previous 1])}]
+    if {$distance > $step} {
+        error [format "decision at %.9g s follows a strobe %.3f mV away, more than the %.3f mV step" \
+            $time [expr {$distance * 1e3}] [expr {$step * 1e3}]]
+    }
+    return [list $time $rail]
 }
 
 proc measure::threshold {decisions sign step {after 0}} {
@@ -94,16 +102,7 @@ proc measure::fall_and_rise {decisions step after} {
 
 # time of the first decision equal to sign after one of the other sign, on a step of any size
 proc measure::change {decisions sign {after 0}} {
-    set previous {}
-    foreach decision $decisions {
-        lassign $decision time rail value
-        if {$time < $after} continue
-        if {$previous ne "" && $value == $sign && $previous != $sign} {
-            return $time
-        }
-        set previous $value
-    }
-    error "no decision changed to $sign"
+    return [lindex [measure::first_change $decisions $sign $after] 0 0]
 }
 
 # time and rail of a two-pass search: a coarse pass runs to its first change to sign, and a
