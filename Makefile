@@ -6,7 +6,7 @@ JOBS ?= 3
 GUARD := $(abspath build/sim/osdi_guard.so)
 PYTHON_EXE ?= python3
 SAMPLER_GDS := build/gds/sampler.gds
-DRAWN := sampler preamp latch
+DRAWN := sampler preamp latch clkgen por xdown lvlup
 GDS := $(DRAWN:%=build/gds/%.gds)
 
 .PHONY: all seq guard layout plots rules function test tcltest signoff crossings flow falsetrip table benchtime clean
@@ -39,8 +39,13 @@ cells/sampler.spice: cells/sampler.tcl
 $(SAMPLER_GDS): layout/sampler.py layout/common.py cells/sampler.spice
 	$(PYTHON_EXE) layout/sampler.py cells/sampler.spice $@
 
-build/gds/preamp.gds build/gds/latch.gds: build/gds/%.gds: layout/%.py layout/common.py cells/%.spice
+BLOCK_GDS := $(filter-out $(SAMPLER_GDS),$(GDS))
+
+$(BLOCK_GDS): build/gds/%.gds: layout/%.py layout/common.py cells/%.spice
 	$(PYTHON_EXE) layout/$*.py $@
+
+# lvlup is drawn with the crossing's device helpers
+build/gds/lvlup.gds: layout/xdown.py
 
 layout: $(GDS)
 

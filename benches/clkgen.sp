@@ -91,6 +91,7 @@ x1 vdda 0 clk hyst thr0 thr1 p1 p1e p1eb p2 hs hc aref avss bref bvss strobe ck 
 
 .meas tran gap12_ns param='gap12*1e9'
 .meas tran gap21_ns param='gap21*1e9'
+.meas tran gap_ns param='min(gap12,gap21)*1e9'
 .meas tran early_ns param='early*1e9'
 .meas tran lead_ns param='lead*1e9'
 .meas tran strobe_ns param='strobedelay*1e9'

@@ -2,10 +2,9 @@
 
 * supply divider
 xrhyst VDDA tap VSS rhigh w=0.5u l=100u $ 296k, shorted after release for about 200 mV of hysteresis
-xrtop tap vx VSS rhigh w=0.5u l=715u $ 2.11M, sets the release level against xrbot, about 1 uA at 3.3 V
-xrbot vx VSS VSS rhigh w=0.5u l=750u $ 2.22M, same width as xrtop so the ratio holds over corners
+xrtop tap vx VSS rhigh w=0.5u l=720u $ 2.12M, sets the release level against xrbot, about 1 uA at 3.3 V, 48 segments of 15 um
+xrbot vx VSS VSS rhigh w=0.5u l=750u $ 2.22M, same width and segment as xrtop so the ratio holds over corners
 xshort tap hold VDDA VDDA sg13_hv_pmos w=0.5u l=0.5u $ about 15k on, small against xrhyst
-xwtap tap VSS cparasitic c=5f $ switch and resistor wiring
 
 * bandgap branches
 xra vx e1 VSS rhigh w=0.5u l=625u $ 1.85M, ptat weight chosen for a flat release level from -40 to 125 C
@@ -37,7 +36,7 @@ xno cmp mirror VSS VSS sg13_hv_nmos w=0.5u l=2u $ matches xnm
 * gain stage
 xload gain pbias VDDA VDDA sg13_hv_pmos w=1u l=2u $ one bias current
 xcs gain cmp VSS VSS sg13_hv_nmos w=0.3u l=4.8u $ a quarter of xno, so a balanced or idle comparator leaves gain high (reset)
-xcup VDDA gain cparasitic c=10f $ metal overlap, holds gain at VDDA while the bias current is still tiny on a fast ramp
+xcup gain VDDA cap_cmim w=2.53u l=2.53u $ 10 fF at 1.5 fF/um2 and 0.04 fF/um of edge, bottom plate on VDDA, holds gain at VDDA while the bias current is still tiny on a fast ramp
 
 * schmitt trigger
 xtp1 trig_p gain VDDA VDDA sg13_hv_pmos w=0.5u l=0.5u $ minimum, gain swings rail to rail
@@ -50,9 +49,9 @@ xhp hold trig VDDA VDDA sg13_hv_pmos w=0.5u l=0.5u $ minimum
 xhn hold trig VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum
 
 * vddl sense
-xref sense pbias VDDA VDDA sg13_hv_pmos w=1u l=2u $ one bias current against xsense
+xref sense pbias VDDA VDDA sg13_hv_pmos w=1.3u l=2u $ 1.3 bias currents against xsense, so VDDL sense trips above 0.5 V at ff, 125 C and below 1.0 V at ss, -40 C
 xsense sense VDDL VSS VSS sg13_hv_nmos w=1u l=10u $ long, VDDL must pass about 0.7 V (fast) to 0.95 V (slow) before it wins
-xcsense VDDA sense cparasitic c=10f $ metal overlap, holds sense at VDDA while the bias current is still tiny
+xcsense sense VDDA cap_cmim w=2.53u l=2.53u $ 10 fF as xcup, bottom plate on VDDA, holds sense at VDDA while the bias current is still tiny
 
 * release gate
 xgp1 rel_p hold VDDA VDDA sg13_hv_pmos w=1u l=0.5u $ series pair, double width
@@ -63,6 +62,6 @@ xgn2 rel sense VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum
 * output
 xpull por_l rel VSS VSS sg13_hv_nmos w=1u l=0.5u $ gate at VDDA, far stronger than xkeep
 xkeep por_l VSS VDDL VDDL sg13_lv_pmos w=0.15u l=20u $ weak pull-up, about 0.3 uA from VDDL while released
-xcpl VDDL por_l cparasitic c=30f $ metal overlap, por_l follows a rising VDDL while xkeep is still below threshold
+xcpl por_l VDDL cap_cmim w=4.42u l=4.42u $ 30 fF at 1.5 fF/um2 and 0.04 fF/um of edge, bottom plate on VDDL, por_l follows a rising VDDL while xkeep is still below threshold
 
 .ends por

@@ -346,3 +346,56 @@ level run at code 11 from 248 s to 132 s, and the hyst run from the 65 to 67 clo
 CI run to 42. The function, step and hyst benches start their stimulus at 11 us instead of
 13 us, the function rail moves 40 mV a clock instead of 20, and the step run ends 0.3 us
 after its last assertion.
+
+Short autozero window with clkgen drawn
+---------------------------------------
+
+The first drawing of clkgen shortened the p1e high time by 15 ns at tt and raised the clock
+current by 1.5 uA (clkgen bench on the extraction). The wires on the delay and hold nodes
+came to about 5 fF each, on ckd to 13.6 fF and on feed1 and feed2 to 8 fF, because the
+clock gate stubs of the starved inverters ran beside their drain stubs and the non-overlap
+core sat a stripe away from the gap delays. The non-overlap core now sits directly above
+the delay's output inverters and between the two gap delays, each capacitor lies over its
+own inverters, and the clock gates of xn6/xp6, xn18/xp18 and xn20/xp20 are contacted on the
+rail side. The p1e high time is now 8.9 to 9.4 ns shorter than on the schematic, and about
+1.7 fF of each hold net is the capacitor's own top plate and exit.
+
+Unroutable clkgen channel
+-------------------------
+
+The first placement of clkgen had no track order for one channel. The PMOS row had drifted
+out of line with the NMOS row, and the flops' transmission gates carry p1n and p1i crossed
+over, so an NMOS gate and a PMOS gate at one x each needed the track beyond the other's.
+Each PMOS gate is now placed over its NMOS partner's gate, and the transmission gates'
+clocks are contacted on tracks on the rail side of their rows.
+
+Early release of the drawn power-on reset
+-----------------------------------------
+
+The first extraction of the por released reset at 0.7 to 1.7 V of VDDA. Long adjacent
+tracks coupled 10 to 13 fF from gain to cmp and to hold, so gain sagged on the ramp and the
+Schmitt trigger fired. The row is now grouped by function so that each net stays short, and
+gain runs beside VDDA with an empty track on its other side. The same drawing then released
+at 2.95 V on the fast 10 us ramp, over the 2.9 V row, because of the wiring on pbias and cmp
+(removing pbias's wiring alone was worth 0.18 V in simulation). pbias now runs between a
+VDDA track and a VDDA shield line and xref sits in the bias group, which gave 2.893 V.
+
+PNP area in the power-on reset
+------------------------------
+
+LVS found the nine pnpMPA of the por at 1.4 um2 of emitter against 2 um2 in the schematic.
+The kit's PCell draws a 0.7 by 2 um emitter by default, while the model's default area,
+which the schematic takes, is 2 um2. The PCell is now drawn at w = 1 um and l = 2 um.
+
+Layout rule slips in the drawn blocks
+-------------------------------------
+
+Each of these was found by the kit's DRC on a first drawing and fixed in the script. In
+lvlup, the hv PMOS draw pSD 0.18 um beyond their active area, so columns 0.62 um apart left
+pSD 0.26 um apart against 0.31 um (pSD.b), and the columns were moved apart. In xdown, a
+lone via pad on the output inverter's gate contact was under the Metal1 minimum area
+(M1.d) and got a larger pad. In clkgen, the p1 riser passed 0.1 um from a VDDA strap on
+Metal3. In the por, staggered resistor columns at 0.85 um brought a poly head within
+0.15 um of the next SalBlock (Sal.d) and left 0.04 um notches in pSD and EXTBlock, so the
+pitch is 0.9 um and each bank section has one implant rectangle, and ntaps inside
+ThickGateOx needed 0.62 um of NWell around them (NW.e1).

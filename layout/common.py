@@ -1,4 +1,5 @@
 import os
+import re
 import sys
 
 import klayout.db as db
@@ -26,6 +27,21 @@ def snap(value):
     return round(value / GRID) * GRID
 
 
+def read_text(path):
+    try:
+        with open(path) as handle:
+            return handle.read()
+    except OSError as error:
+        fail(f"cannot read {path}: {error}")
+
+
+def microns(text):
+    match = re.fullmatch(r"([0-9.]+)u", text)
+    if not match:
+        fail(f"size {text!r} is not in microns")
+    return float(match.group(1))
+
+
 def load_kit():
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
@@ -47,6 +63,7 @@ class Drawing:
         self.top = self.layout.create_cell(name)
         self.index = {layer: self.layout.layer(*number) for layer, number in LAYERS.items()}
         self.devices = {}
+        self.stubs = []
 
     def rect(self, layer, x1, y1, x2, y2):
         box = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
@@ -98,6 +115,29 @@ class Drawing:
             y = snap(y)
             self.rect("Cont", x, y, x + size, y + size)
 
+    def m1(self, x, y1, y2, net):
+        self.rect("Metal1", x - 0.08, y1, x + 0.08, y2)
+        self.stubs.append((net, x, min(y1, y2), max(y1, y2)))
+
+    def via1(self, x, y):
+        self.rect("Metal1", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
+        self.via("Via1", x, y)
+        self.rect("Metal2", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+
+    def m2(self, y, x1, x2, width=0.3):
+        self.rect("Metal2", min(x1, x2) - 0.15, y - width / 2, max(x1, x2) + 0.15, y + width / 2)
+
+    def check_stubs(self):
+        # metal1 stubs of two nets that pass too close, which drc would report less plainly
+        problems = []
+        for i, (net1, x1, low1, high1) in enumerate(self.stubs):
+            for net2, x2, low2, high2 in self.stubs[i + 1:]:
+                if net1 == net2 or abs(x1 - x2) >= 0.36:
+                    continue
+                if low1 < high2 + 0.35 and low2 < high1 + 0.35:
+                    problems.append(f"{net1} at {x1:.2f} against {net2} at {x2:.2f}, y {low1:.2f} {low2:.2f}")
+        return problems
+
     def port(self, name, metal, x1, y1, x2, y2):
         number = LAYERS[metal][0]
         self.rect(metal, x1, y1, x2, y2)
@@ -140,6 +180,9 @@ class Drawing:
             self.tie("ptap", *side, inset=width)
 
     def write(self, output):
+        problems = self.check_stubs()
+        if problems:
+            fail("metal1 stubs too close: " + "; ".join(problems))
         os.makedirs(os.path.dirname(os.path.abspath(output)), exist_ok=True)
         options = db.SaveLayoutOptions()
         options.write_context_info = False

@@ -31,18 +31,8 @@ class Latch(Drawing):
     def __init__(self):
         super().__init__("latch")
         self.pins = {}
-        self.stubs = []
 
     # wiring primitives
-
-    def m1(self, x, y1, y2, net):
-        self.rect("Metal1", x - 0.08, y1, x + 0.08, y2)
-        self.stubs.append((net, x, min(y1, y2), max(y1, y2)))
-
-    def via1(self, x, y):
-        self.rect("Metal1", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
-        self.via("Via1", x, y)
-        self.rect("Metal2", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
 
     def via2(self, x, y):
         self.landed("Via2", x, y, 0.2, 0.15)
@@ -60,9 +50,6 @@ class Latch(Drawing):
             self.rect("TopMetal1", x - 0.82, min(y - 0.63, reach), x + 0.82, max(y + 0.63, reach))
         else:
             self.rect("TopMetal1", min(x - 0.63, sideways), y - 0.82, max(x + 0.63, sideways), y + 0.82)
-
-    def m2(self, y, x1, x2):
-        self.rect("Metal2", min(x1, x2) - 0.15, y - 0.15, max(x1, x2) + 0.15, y + 0.15)
 
     def m3(self, x, y1, y2):
         self.rect("Metal3", x - 0.15, min(y1, y2) - 0.15, x + 0.15, max(y1, y2) + 0.15)
@@ -136,16 +123,6 @@ class Latch(Drawing):
                 if pin_net == net and far is not None:
                     self.m1(x, far, y, net)
 
-    def check_stubs(self):
-        # metal1 stubs of two nets that pass too close, which drc would report less plainly
-        problems = []
-        for i, (net1, x1, low1, high1) in enumerate(self.stubs):
-            for net2, x2, low2, high2 in self.stubs[i + 1:]:
-                if net1 == net2 or abs(x1 - x2) >= 0.36:
-                    continue
-                if low1 < high2 + 0.35 and low2 < high1 + 0.35:
-                    problems.append(f"{net1} at {x1:.2f} against {net2} at {x2:.2f}, y {low1:.2f} {low2:.2f}")
-        return problems
 
 
 def main():
@@ -388,9 +365,6 @@ def main():
         d.port(net, "Metal2", -EDGE, line - 0.15, -EDGE + 0.6, line + 0.15)
     d.port("decb", "Metal2", EDGE - 0.6, track_s["decb"] - 0.15, EDGE, track_s["decb"] + 0.15)
 
-    problems = d.check_stubs()
-    if problems:
-        fail("metal1 stubs too close: " + "; ".join(problems))
     d.write(output)
 
 

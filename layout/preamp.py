@@ -2,7 +2,7 @@ import os
 import re
 import sys
 
-from common import Drawing, fail, load_kit
+from common import Drawing, fail, load_kit, read_text
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 NETLIST = os.path.join(ROOT, "cells", "preamp.spice")
@@ -71,11 +71,7 @@ EDGE = 0.5
 
 
 def read_netlist(path):
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        fail(f"cannot read {path}: {error}")
+    text = read_text(path)
     found = {}
     for line in text.splitlines():
         fields = line.split("$")[0].split()
