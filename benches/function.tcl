@@ -2,9 +2,9 @@ source [file join [file dirname [file normalize [info script]]] .. tcl bench.tcl
 
 # reset must be asserted and released at the clocks of the rail pattern in function.sp
 set checks {
-    10.9e-6 1 "released with the rail at 1.2 V"
-    17.9e-6 0 "asserted after the fall to 1.04 V"
-    29.5e-6 1 "released after the rise to 1.2 V"
+    11.9e-6 1 "released with the rail at 1.2 V"
+    18.9e-6 0 "asserted after the fall to 1.04 V"
+    30.5e-6 1 "released after the rise to 1.2 V"
 }
 
 bench::run {

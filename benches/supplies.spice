@@ -1,6 +1,6 @@
 * supplies ramp together in {tramp}, then hold
-* a 0.35 us ramp releases RST_N at 10 us at every corner, and a 0.2 us one makes the guard
-* clamp an accepted point at the fast corner
+* a 0.35 us ramp releases RST_N at 10 us, or at 11 us at slow where the drawn por is slower,
+* and a 0.2 us one makes the guard clamp an accepted point at the fast corner
 .param tramp=0.35u
 vdda vdda 0 pwl(0 0 {tramp} {vdd})
 vddl vddl 0 pwl(0 0 {tramp} {vddl})

@@ -1,6 +1,9 @@
+import atexit
 import os
 import re
+import shutil
 import sys
+import tempfile
 
 import klayout.db as db
 
@@ -48,6 +51,11 @@ def load_kit():
         fail("PDK_ROOT is not set")
     klayout = os.path.join(pdk, "ihp-sg13g2", "libs.tech", "klayout")
     os.environ.setdefault("KLAYOUT_PATH", klayout)
+
+    # the kit's PCell library writes and deletes fixed file names in the temporary folder, so
+    # two layout scripts at once can delete each other's; each takes a folder of its own
+    tempfile.tempdir = tempfile.mkdtemp(prefix="pcells-")
+    atexit.register(shutil.rmtree, tempfile.tempdir, True)
     sys.path.append(os.path.join(klayout, "python"))
     sys.path.append(os.path.join(klayout, "python", "pycell4klayout-api", "source", "python"))
     import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
