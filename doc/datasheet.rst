@@ -144,14 +144,13 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from one run of the project's CI (``make test``) on a clean clone
-of commit 6c8a740, at the typical (tt, 3.3 V, 27 C), slow (ss, 2.97 V, -40 C, wcs passives)
+of commit ab0674e, at the typical (tt, 3.3 V, 27 C), slow (ss, 2.97 V, -40 C, wcs passives)
 and fast (ff, 3.63 V, 125 C, bcs passives) corners. The source column says what was
-simulated: the extracted sampler, preamp and latch layouts (capacitance only) with clkgen,
-por, the crossings and the sequencer as schematics, the schematics alone, or the
-real-number model, and names the bench. A value is
-the range over the three corners, or the one corner at which its row is held. The rows at
-codes 01, 10 and 11 and the code change hold the project's own limits (signoff/resaz.toml),
-and every other limit is the specification's.
+simulated: every analog block from its extracted layout (capacitance only) with the
+sequencer from the kit's standard-cell netlists, or the real-number model, and names the
+bench. A value is the range over the three corners, or the one corner at which its row is
+held. The rows at codes 01, 10 and 11 and the code change hold the project's own limits
+(signoff/resaz.toml), and every other limit is the specification's.
 
 .. list-table::
    :header-rows: 1
@@ -166,77 +165,77 @@ and every other limit is the specification's.
      - 1.072 to 1.088
      - 1.0795 to 1.0800
      - V
-     - extracted sampler, preamp and latch (fall)
+     - extracted blocks (fall)
    * - falling threshold, 8 mismatch samples a corner
      - 1.072 to 1.088
      - 1.0790 to 1.0810
      - V
-     - extracted sampler, preamp and latch (fall)
+     - extracted blocks (fall)
    * - rising threshold
      -
      - 1.0957 to 1.0962
      - V
-     - extracted sampler, preamp and latch (hyst)
+     - extracted blocks (hyst)
    * - hysteresis
      - 10 to 20
      - 15.9 to 16.4
      - mV
-     - extracted sampler, preamp and latch (hyst)
+     - extracted blocks (hyst)
    * - falling threshold at codes 01, 10 and 11, from 1.020, 0.960 and 0.900 V
      - -8 to 8
-     - -0.547 to -0.045
+     - -0.547 to -0.046
      - mV
-     - extracted sampler, preamp and latch (level)
+     - extracted blocks (level)
    * - hysteresis at codes 01, 10 and 11
      - 10 to 20
      - 13.5 to 15.5
      - mV
-     - extracted sampler, preamp and latch (level)
+     - extracted blocks (level)
    * - falling threshold at code 11, 8 mismatch samples at tt, from 0.900 V
      - -8 to 8
      - -0.545 to 0.455
      - mV
-     - extracted sampler, preamp and latch (level)
+     - extracted blocks (level)
    * - RST_N asserted after the code returns from 11 to 00, rail at 1.0 V
      - at most 5
-     - 2.754
+     - 2.755
      - us
-     - extracted sampler, preamp and latch (step)
+     - extracted blocks (step)
    * - trip noise at 125 C (estimate)
      - at most 300
      - 201.4 to 224.0
      - uV rms
-     - extracted sampler, preamp and latch (noise)
+     - extracted blocks (noise)
    * - reset delay, rail 1.2 to 1.0 V in 1 us
      - at most 5
-     - 2.804
+     - 2.805
      - us
-     - extracted sampler, preamp and latch (step)
+     - extracted blocks (step)
    * - rail at first release, ramps of 10 us and 100 us
      - at least 1.0957
      - 1.188 to 1.200
      - V
-     - extracted sampler, preamp and latch (powerup)
+     - extracted blocks (powerup)
    * - preamp phase margin in the autozero loop
      - at least 60
      - 87.0 to 88.2
      - deg
-     - extracted sampler, preamp and latch (pm)
+     - extracted blocks (pm)
    * - supply current, VDDA and VDDL, tt
      - at most 60
-     - 24.7
+     - 26.0
      - uA
-     - extracted sampler, preamp and latch (supply)
+     - extracted blocks (supply)
    * - power-on reset release, VDDA
      - 2.4 to 2.97
-     - 2.498 to 2.767
+     - 2.515 to 2.833
      - V
-     - schematic (por)
+     - extracted blocks (por)
    * - preamp open-loop gain
      - at least 40
      - 46.0 to 50.7
      - dB
-     - extracted sampler, preamp and latch (frontend)
+     - extracted blocks (frontend)
    * - charge-ratio threshold error, code 00
      - -1 to 1
      - 0.0018 to 0.0022
@@ -254,9 +253,9 @@ and every other limit is the specification's.
      - model, parameters from block runs (params)
    * - model against transistors
      - at most 2
-     - 0.0016 to 0.4984
+     - 0.0018 to 0.4983
      - mV
-     - model and extracted sampler, preamp and latch (model)
+     - model and extracted blocks (model)
 
 The trip noise is an estimate, since ngspice has no periodic noise analysis and its devices
 are silent in a transient. It adds the preamp's noise from .noise, sampled in phase 1 and
@@ -286,22 +285,22 @@ RST_N follows a threshold with a lag set by the counts.
      - eight high decisions; in the rising second pass RST_N rises at a rail of 1.0995
        to 1.1000 V (rst_rise_v)
    * - rail steps from 1.2 to 1.0 V in 1 us
-     - 2.804 us at most
+     - 2.805 us at most
      - step bench, every corner, limit 5 us
    * - power-on reset released
      - two clock edges, then eight high decisions
      - the synchroniser and the release count
    * - threshold code changes
      - one or two clocks to the first compare, then the counts
-     - clkgen takes the code at the next rise of p1, 89 to 96 ns after CLK rises, and
+     - clkgen takes the code at the next rise of p1, 98 to 106 ns after CLK rises, and
        the compare decided at the CLK rise after that is the first at the new code; code
-       11 back to 00 at a rail of 1.0 V, changed in mid phase 2, asserts RST_N 2.754 us
+       11 back to 00 at a rail of 1.0 V, changed in mid phase 2, asserts RST_N 2.755 us
        later at most (step bench, every corner)
 
 Power-up
 --------
 
-Until VDDA reaches the power-on reset's release level (2.50 to 2.77 V over corners and
+Until VDDA reaches the power-on reset's release level (2.51 to 2.83 V over corners and
 ramps of 10 us, 100 us and 1 ms) and VDDL is present, the power-on reset holds RST_N low,
 and its zero-current state holds reset as well. The power-on reset puts the sequencer in
 its asserted state with hysteresis on, so a rail that is up before VDDA but lies between
@@ -335,8 +334,8 @@ Threshold, corners and mismatch
 -------------------------------
 
 The plots are drawn by ``make plots`` with the gnuplot scripts in doc/plots. The ramp,
-noise, power-up and code-change plots come from runs of commit 89408f2 at tt, whose benches
-and cells are those of commit 6c8a740, the corners plot from the CI run of commit 6c8a740,
+noise and power-up plots come from runs of commit ff662e0 at tt, the code-change plot from
+a run of commit ab0674e at tt, the corners plot from the CI run of commit ab0674e,
 and each names its run, corner and netlist beneath it. The ramp plot shows the fall bench's
 two passes, 2 mV a clock to the first low decision and 0.5 mV a clock from 2.5 mV above it.
 
@@ -346,7 +345,7 @@ two passes, 2 mV a clock to the first low decision and 0.5 mV a clock from 2.5 m
 
 The falling threshold is set by the extracted array's charge ratio, 126/70 of VREF within
 0.0022 mV at the rail, less a residual offset of the autozeroed extracted preamp and latch
-of 0.43 to 0.71 mV. Mismatch (8 fixed-seed samples at each corner) spreads it over
+of 0.41 to 0.66 mV. Mismatch (8 fixed-seed samples at each corner) spreads it over
 1.0790 to 1.0810 V.
 
 .. list-table:: Falling threshold on the fall bench's 0.5 mV second pass (V)
@@ -365,9 +364,14 @@ of 0.43 to 0.71 mV. Mismatch (8 fixed-seed samples at each corner) spreads it ov
      - 1.079453
      - 1.079953
      - 1.079453
+   * - every analog block extracted (CI run of commit ab0674e)
+     - 1.079453
+     - 1.079953
+     - 1.079453
 
 At slow the extracted chain turns one step earlier than the schematic, a shift of no more
-than 0.5 mV, and at tt and fast both turn at the same step.
+than 0.5 mV, and at tt and fast both turn at the same step. Drawing clkgen and the crossings
+moved no threshold by a step. The schematic row's chain schematics are today's.
 
 .. image:: trip_noise.png
 
@@ -410,16 +414,62 @@ stays 196 units and the falling threshold is VREF times the active reference uni
      - 1.000
 
 Each falling threshold is 90% of a set point of the rail. The table below comes from the CI
-run of commit 6c8a740, with the sampler, preamp and latch extracted and clkgen and the
-crossings as schematics. Codes 01, 10 and 11 are read from one run of the level bench a code
-and corner, which finds the falling threshold with hysteresis released and then the rising
-one with hysteresis held. Code 00 comes from the hyst bench, which runs the whole circuit
-with the sequencer driving hysteresis; the fall bench reads its falling threshold on its own
+run of commit ab0674e, with every analog block extracted. Codes 01, 10 and 11 are read from
+one run of the level bench a code and corner, which finds the falling threshold with
+hysteresis released and then the rising one with hysteresis held. Code 00 comes from the
+hyst bench, which runs the whole circuit with the sequencer driving hysteresis; the fall
+bench reads its falling threshold on its own
 0.5 mV steps as 1.0795 to 1.0800 V.
 
 .. list-table:: Thresholds of each code at each corner
    :header-rows: 1
    :widths: 10 22 16 16 16
+
+   * - code
+     - threshold (V)
+     - tt
+     - slow
+     - fast
+   * - 00
+     - falling (hyst)
+     - 1.079801
+     - 1.079801
+     - 1.079301
+   * - 00
+     - rising (hyst)
+     - 1.095739
+     - 1.096239
+     - 1.095739
+   * - 01
+     - falling (level)
+     - 1.019453
+     - 1.019953
+     - 1.019453
+   * - 01
+     - rising (level)
+     - 1.034937
+     - 1.035437
+     - 1.034937
+   * - 10
+     - falling (level)
+     - 0.959455
+     - 0.959954
+     - 0.959455
+   * - 10
+     - rising (level)
+     - 0.974442
+     - 0.974440
+     - 0.973941
+   * - 11
+     - falling (level)
+     - 0.899455
+     - 0.899954
+     - 0.899455
+   * - 11
+     - rising (level)
+     - 0.913442
+     - 0.913440
+     - 0.912941
 
 Every falling threshold lies 0.05 to 0.70 mV below its level, the chain's residual offset
 read on 0.5 mV steps. The hysteresis is 1/69 of the falling threshold, 15.7 mV at code 00 and
@@ -428,15 +478,15 @@ read on 0.5 mV steps. The hysteresis is 1/69 of the falling threshold, 15.7 mV a
 threshold lies -0.545 to 0.455 mV from 0.900 V.
 
 Two lvlup cells bring the code into the VDDA domain, and clkgen takes it with hyst at the
-rise of p1, 89 to 96 ns after CLK rises (the clkgen bench's strobe delay, the strobe's lead
+rise of p1, 98 to 106 ns after CLK rises (the clkgen bench's strobe delay, the strobe's lead
 on the fall of p2 and the gap to p1, over the corners). In phase 1 every group is on VREF
 either way, so the code first acts in the phase 2 that follows, in the compare decided at the
 next CLK rise, and a change later in the clock waits for the next rise of p1. From that
 compare the sequencer's counts apply: a threshold raised above the rail asserts RST_N after
 two low decisions, and a threshold lowered below a rail that holds reset releases RST_N after
 eight high ones. In the step bench, with the rail at 1.0 V and reset asserted, code 11 at
-15.25 us (mid phase 2) releases RST_N at 24.0 us, and code 00 at 25.25 us asserts it again
-2.754 us later at every corner.
+16.25 us (mid phase 2) releases RST_N at 25.0 us, and code 00 at 26.25 us asserts it again
+2.754 to 2.755 us later at every corner.
 
 .. image:: level_change.png
 
@@ -450,8 +500,8 @@ model/resaz_model.sv decides at each strobe by
    dec = G ((C_R VCORE - C_F VREF)/C_T + (C_R/C_T) (V_res + V_n)) + V_latch > 0
 
 and runs the real sequencer. Its parameters come from block runs at the same corner, made
-by the params and model benches in the same CI run, on the extracted sampler, preamp and
-latch. The residual
+by the params and model benches in the same CI run, on the extracted clkgen, sampler,
+preamp and latch. The residual
 offset comes from a clocked run of clkgen, array, preamp and latch on a rail held at the
 threshold of the AC ratios and 2 mV either side, as the top plate's change over the compare
 phase referred to the rail by the slope of the same run. No parameter is taken from the fall
@@ -508,17 +558,17 @@ stays 196 units at every code.
      - 0.1773
      - 0.1997
    * - residual offset V_res (mV at the rail)
-     - 0.577
-     - 0.430
-     - 0.707
+     - 0.541
+     - 0.409
+     - 0.662
    * - trip noise (uV rms at the rail, corner temperature)
      - 180.1
      - 149.6
      - 224.0
    * - model's threshold (V)
-     - 1.07942
-     - 1.07957
-     - 1.07929
+     - 1.07946
+     - 1.07959
+     - 1.07933
    * - model on the agreement ramp (V)
      - 1.07905
      - 1.07955
@@ -538,9 +588,9 @@ fast the model's threshold lies just below the transistors' step, and it turns o
 later.
 
 In 200,000 compares at the typical corner with the rail 1 mV above the model's threshold
-computed from its parameters (1.080416 V) and noise on, the model with its parameters from
-the extracted sampler, preamp and latch gave no false resets (runs/falsetrip.txt, ``make
-falsetrip`` at commit 17f2b2f).
+computed from its parameters (1.080456 V) and noise on, the model with its parameters from
+the extracted clkgen, sampler, preamp and latch gave no false resets (runs/falsetrip.txt,
+``make falsetrip`` at commit ff662e0).
 
 Sequencer
 ---------
@@ -650,3 +700,146 @@ that moves after p1e falls.
      - -0.055 to 0.090
      - mV
      - extracted latch (latch)
+
+Clock generator layout
+----------------------
+
+.. image:: clkgen_layout.png
+
+clkgen is 46.40 by 62.64 um and passes the kit's DRC and LVS (125 devices). It is four
+stripes, each an NMOS row and a PMOS row about a Metal2 channel between a VSS and a VDDA
+rail, joined by Metal3 risers. The delay capacitor lies over the starved inverter and the
+output inverters of the phase delay, and each gap capacitor beside its own starved
+inverter, with the non-overlap core between the two gap delays, so that delay, hold1 and
+hold2 carry 4.5 to 5 fF of wire each. The p1 and p2 drivers and the switch drives of the
+hysteresis unit and both parked groups leave on the top edge at the spacing of the
+sampler's gate ports, and p1e and p1eb leave the left edge as an adjacent Metal2 pair.
+
+The wire on the delay and hold nodes slows their starved edges, so the extracted gaps and
+the strobe lead are longer than the schematic's and the p1e high time is shorter. The
+preamp's settling is counted in the p1e high time that the extracted clkgen gives at the
+same corner (pm bench).
+
+.. list-table:: Clock generator, schematic against extraction (clkgen bench)
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - figure
+     - tt sch.
+     - tt ext.
+     - slow sch.
+     - slow ext.
+     - fast sch.
+     - fast ext.
+   * - gap, p2 falling to p1 rising (ns)
+     - 29.49
+     - 33.77
+     - 31.68
+     - 36.30
+     - 29.91
+     - 34.32
+   * - gap, p1 falling to p2 rising (ns)
+     - 29.21
+     - 33.80
+     - 31.37
+     - 36.11
+     - 29.63
+     - 34.51
+   * - p1e falling before p1 (ns)
+     - 42.32
+     - 46.71
+     - 45.69
+     - 50.40
+     - 42.69
+     - 47.28
+   * - strobe rising before p2 falls (ns)
+     - 58.62
+     - 63.24
+     - 63.49
+     - 68.29
+     - 60.31
+     - 65.32
+   * - strobe falling after p1e (ns)
+     - 0.025
+     - 0.065
+     - 0.027
+     - 0.067
+     - 0.029
+     - 0.069
+   * - p1e high time (ns)
+     - 412.4
+     - 403.5
+     - 405.4
+     - 396.0
+     - 410.3
+     - 400.9
+   * - mean current (uA)
+     - 4.31
+     - 5.50
+     - 3.70
+     - 4.64
+     - 5.18
+     - 6.74
+   * - settle_taus over the p1e high time (pm bench)
+     - 14.17
+     - 13.87
+     - 15.36
+     - 15.00
+     - 11.59
+     - 11.33
+
+The schematic columns come from ``signoff sim --schematic`` runs of the clkgen bench on
+today's clkgen schematic, which is that of commit 6c8a740 and gives the figures of that
+commit's CI run, and settle_taus from that CI run. The extracted columns come from the CI
+run of commit ab0674e. At the crossing of
+fast, 125 C and VDDA 3.63 V with wcs capacitors (make crossings, commit ff662e0) the clock
+current is 7.53 uA against 8 uA and settle_taus 9.12 over a p1e high time of 384.1 ns.
+
+Power-on reset layout
+---------------------
+
+.. image:: por_layout.png
+
+The power-on reset is 217.20 by 28.90 um and passes the kit's DRC and LVS. Its rhigh
+resistors are folded into 218 segments of 0.5 um width at a 0.9 um pitch, with xra and xrb
+interleaved column by column in 12.5 um segments and xrtop and xrbot likewise in 15 um
+segments. The nine pnpMPA form a 3 x 3 block with the unit device xq1 in the middle. The
+three holding capacitors are cap_cmim with their top plates on gain, sense and por_l and
+their bottom plates on the quiet supply. The devices are grouped by function so that gain,
+cmp and pbias stay short, with pbias between a VDDA track and a VDDA shield line, because
+every fF on cmp moves the release on a 10 us ramp by about 23 mV. xkeep sits in a VDDL well
+of its own, more than 1.8 um from the VDDA wells. The 200 um xbias sets the cell's length.
+
+.. list-table:: Power-on reset release in VDDA on ramps of 10 us, 100 us and 1 ms (V)
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - netlist
+     - tt
+     - slow
+     - fast
+   * - schematic (``signoff sim --schematic``, commit ff662e0)
+     - 2.708, 2.551, 2.525
+     - 2.663, 2.530, 2.508
+     - 2.777, 2.583, 2.551
+   * - extracted (CI run of commit ab0674e)
+     - 2.738, 2.575, 2.531
+     - 2.740, 2.552, 2.515
+     - 2.833, 2.611, 2.557
+
+The extracted cell releases later on the 10 us ramp,
+because its wiring slows the comparator and gain stage, whose bias is about 0.15 uA.
+
+Level shifter layouts
+---------------------
+
+.. image:: xdown_layout.png
+
+.. image:: lvlup_layout.png
+
+xdown is 7.90 by 10.84 um and lvlup 19.05 by 14.14 um. Each passes the kit's DRC and LVS
+and has its NMOS row on the ring, its PMOS row above a Metal2 channel, the inputs on the
+left edge and the output on the right. The lv PMOS sit in a VDDL well of their own, 1.85 um
+from lvlup's VDDA well (the kit's rule for wells on different nets is 1.8 um). xdown's
+delay into a flop's clock input is 0.40 to 0.56 ns extracted at the three corners, and lvlup
+switches at ss, -40 C with VDDA at 3.63 V and VDDL at 1.08 V (signoff/lvlup.toml).

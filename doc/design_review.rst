@@ -49,7 +49,8 @@ that is not built yet and have no test or run yet.
      - breaks the function at a legal supply pair
      - Both are sized for that pair and simulated at it.
      - lvlup, porsense and por benches at the slow corner with vdd = 3.63 and vddl = 1.08
-       (rows lvlup_slow_pair, porsense_slow_pair and por_release_slow_pair)
+       (rows lvlup_slow_pair, porsense_slow_pair and por_release_slow_pair), on the
+       extracted cells; row slow_high_supply of signoff/lvlup.toml
    * - R5
      - por_startup has only a maximum, so a cell stuck at zero current that releases as
        soon as its pull-down conducts passes.
@@ -216,8 +217,9 @@ that is not built yet and have no test or run yet.
      - The clkgen bench prints the p1e high time, and the pm bench runs two clocks of its
        own copy of clkgen with the clkgen bench's phase loads (benches/clkgen_loads.spice)
        and counts settle_taus in the p1e high time it measures at the same corner.
-     - pm bench, every corner (row preamp_settling); make crossings (runs/crossings.txt),
-       where fast with wcs passives is the least at 9.04
+     - pm bench on the extracted clkgen, every corner (row preamp_settling); make crossings
+       (runs/crossings.txt, commit ff662e0), where fast with wcs passives is the least at
+       9.12 over a p1e high time of 384.1 ns
    * - T1
      - The planted fault that parks group A while thr[0] is low puts the threshold at code
        00 at 1.020 V, below the whole fall window, so the fall bench ends with no

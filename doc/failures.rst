@@ -377,8 +377,31 @@ tracks coupled 10 to 13 fF from gain to cmp and to hold, so gain sagged on the r
 Schmitt trigger fired. The row is now grouped by function so that each net stays short, and
 gain runs beside VDDA with an empty track on its other side. The same drawing then released
 at 2.95 V on the fast 10 us ramp, over the 2.9 V row, because of the wiring on pbias and cmp
-(removing pbias's wiring alone was worth 0.18 V in simulation). pbias now runs between a
-VDDA track and a VDDA shield line and xref sits in the bias group, which gave 2.893 V.
+(removing pbias's wiring alone was worth 0.18 V, and the release moves about 23 mV for each
+fF on cmp). pbias now runs between a VDDA track and a VDDA shield line, xpa sits next to
+xcs and xbm beside the bias PMOS, and cmp and mirror run on the highest tracks with an empty
+track on each side, which gives 2.836 V. One trial placed the mirror track beside nbias with
+5 fF of coupling, and 20% more wiring then released falsely at 2.05 to 2.1 V, so the track
+above nbias is kept empty.
+
+Late VDDL sense at ff and 125 C
+-------------------------------
+
+At the crossing of ff, 125 C, VDDA 2.97 V and VDDL 1.08 V (make crossings), the extracted
+por reasserted reset only when VDDL had fallen to 0.49 V, while the porsense bench holds
+reset whenever VDDL is below 0.5 V. xsense still carries the single bias current of xref
+at a VDDL of about 0.52 V there, and sense rises slowly through the gate's threshold. A
+stronger xkeep did not help. xref now carries 1.3 bias currents, so reset is reasserted at
+0.525 V of VDDL at that crossing and first released at 0.994 V at ss, -40 C and VDDA
+3.63 V, 86 mV below the least VDDL. Two bias currents put that release at 1.046 V.
+
+Series bias stack
+-----------------
+
+Four series PMOS of 50 um were tried for the 200 um xbias of the por, to fold the cell. They
+carry 1.5 to 2.2% more current than the single device, most at ff and 125 C, because at
+50 um the model is not yet in its long-channel limit, so the single device was kept and the
+cell stays a 217 by 29 um strip.
 
 PNP area in the power-on reset
 ------------------------------
@@ -399,3 +422,22 @@ Metal3. In the por, staggered resistor columns at 0.85 um brought a poly head wi
 0.15 um of the next SalBlock (Sal.d) and left 0.04 um notches in pSD and EXTBlock, so the
 pitch is 0.9 um and each bank section has one implant rectangle, and ntaps inside
 ThickGateOx needed 0.62 um of NWell around them (NW.e1).
+
+Function bench at slow with the drawn por
+-----------------------------------------
+
+The first CI run with every block extracted (commit ff662e0) missed the function row at
+slow. The bench expected RST_N released at 10.9 us, but the extracted por, slower than its
+schematic on the 0.35 us supply ramp, let the sequencer release RST_N one clock later, at
+11 us, and the step bench read its release only 0.1 us after that edge. The rail pattern of
+the function bench and the step and code change of the step bench now come one clock later,
+with every check moved with them.
+
+Planted faults rebuilding the layouts at once
+---------------------------------------------
+
+In the same run the planted fault group_a_park_inverted failed to build, which signoff
+counts as no catch. Its layout rebuild ran beside that of hyst_drive_inverted, and the
+kit's PCell library writes and deletes one fixed file name in the temporary folder when it
+loads, so one process deleted the other's file. Each layout script now gives the library a
+temporary folder of its own.

@@ -27,11 +27,13 @@ current from the rail.
 ## Results
 
 Every figure in this table comes from one run of `.ci/run` (`make test`: `signoff run` on
-signoff/latch.toml, preamp.toml, resaz.toml and sampler.toml) on a clean clone of commit
-6c8a740 with an empty HOME, on 8 cores. All four configurations ended in SIGNOFF PASS. The
-sampler, the preamp and the latch are simulated from their extracted layouts (capacitance
-only) in every bench that holds them, and clkgen, por, xdown, lvlup and the sequencer from
-their schematics, with transistors, and the nets between blocks carry estimated wire loads.
+signoff/clkgen.toml, latch.toml, lvlup.toml, por.toml, preamp.toml, resaz.toml,
+sampler.toml and xdown.toml) on a clean clone of commit ab0674e with an empty HOME, on 8
+cores. All eight configurations ended in SIGNOFF PASS. All seven analog blocks (clkgen,
+sampler, preamp, latch, por, xdown and lvlup) are simulated from their extracted layouts
+(capacitance only) in every bench that holds them, and the sequencer from the kit's
+standard-cell netlists, with transistors. The nets between blocks carry estimated wire
+loads.
 model_agreement compares the real-number model, whose parameters come from block runs alone,
 with those transistors, and the logic and flow rows judge the sequencer's RTL and its routed
 layout. The mismatch row has 8 fixed-seed samples at each corner. Every row is at threshold
@@ -45,15 +47,15 @@ signoff/sampler.toml, one a code.
 | function_tt | at least 1 | 1 | tt | 1 |  |  |
 | function | at least 1 | 1 | tt | 1 | 1 | 1 |
 | fall_threshold (V) | 1.072 to 1.088 | 1.0795 | tt | 1.0795 | 1.08 | 1.0795 |
-| fall_threshold_mismatch (V) | 1.072 to 1.088 | 1.079 | tt sample 7 | 1.079 to 1.0805 | 1.0795 to 1.081 | 1.079 to 1.0805 |
-| hysteresis (mV) | 10 to 20 | 16.438 | slow | 15.938 | 16.438 | 16.438 |
+| fall_threshold_mismatch (V) | 1.072 to 1.088 | 1.079 | fast sample 7 | 1.0795 to 1.0805 | 1.0795 to 1.081 | 1.079 to 1.0805 |
+| hysteresis (mV) | 10 to 20 | 16.438 | fast | 15.938 | 16.437 | 16.438 |
 | trip_noise (uV rms) | at most 300 | 224 | fast temp=125 | 211.8 | 201.4 | 224 |
-| reset_delay (us) | at most 5 | 2.8043 | slow | 2.804 | 2.8043 | 2.8038 |
-| powerup_hold (V) | at least 1.0957 | 1.188 | fast tramp=100u | 1.188 to 1.2 | 1.1881 to 1.2 | 1.188 to 1.2 |
+| reset_delay (us) | at most 5 | 2.8047 | slow | 2.8043 | 2.8047 | 2.8041 |
+| powerup_hold (V) | at least 1.0957 | 1.188 | fast tramp=100u | 1.1881 to 1.2 | 1.1881 to 1.2 | 1.188 to 1.2 |
 | preamp_pm (deg) | at least 60 | 87.049 | tt | 87.049 | 87.488 | 88.153 |
-| supply_current (uA) | at most 60 | 24.664 | tt | 24.664 |  |  |
-| por_startup (V) | at most 2.97 | 2.767 | fast tramp=10u | 2.5146 to 2.6987 | 2.4981 to 2.6547 | 2.54 to 2.767 |
-| model_agreement (mV) | at most 2 | 0.4984 | tt | 0.4984 | 0.0016 | 0.4984 |
+| supply_current (uA) | at most 60 | 25.974 | tt | 25.974 |  |  |
+| por_startup (V) | at most 2.97 | 2.8331 | fast tramp=10u | 2.5312 to 2.7382 | 2.5148 to 2.7395 | 2.5572 to 2.8331 |
+| model_agreement (mV) | at most 2 | 0.4983 | tt | 0.4983 | 0.0018 | 0.4983 |
 | logic_bench | at most 0 | 0 | tt | 0 |  |  |
 | logic_reset | at most 0 | 0 | tt | 0 |  |  |
 | flow_setup_slack (ns) | at least 0 | 19.356 | tt | 19.356 |  |  |
@@ -70,16 +72,19 @@ The logic and flow rows run once, with no corner: the flow times its own slow an
 libraries. The model's own falling threshold (row vfall_model, params bench) is 1.0793 to
 1.0796 V, and the transistors turn at the 1.07955 V step of the agreement ramp (0.5 mV a
 clock from 1.0885 V) at every corner. On that ramp the model turns at the same step at slow
-and one 0.5 mV step later at tt and fast, where its threshold (1.07942 and 1.07929 V) lies
-just below the step, so agree_mv is 0.0016 to 0.4984 mV. With RST_N read instead of the
+and one 0.5 mV step later at tt and fast, where its threshold (1.07946 and 1.07933 V) lies
+just below the step, so agree_mv is 0.0018 to 0.4983 mV. With RST_N read instead of the
 decision, the thresholds lag by the counts (rst_fall_v 1.0786 to 1.0791 V, rst_rise_v 1.0995
 to 1.1000 V). The project's own rows are all met in the same run and are listed in
 signoff/resaz.toml; `make table` prints them all. Among them, clock_coupling (the p1e and
 p1eb charge onto top through the extracted preamp, referred to the rail) is -0.041 to -0.018
-mV against 0.24 mV, and latch_pedestal on the extracted latch is -0.055 to 0.090 mV. The
-preamp's injection row of signoff/preamp.toml reads 0.013 to 0.018 mV and the latch's
-decision row of signoff/latch.toml 2.55 to 2.96 ns. All six planted faults were caught, and
-the three drawn blocks passed DRC, LVS and extraction. The pending list is empty.
+mV against 0.24 mV, latch_pedestal on the extracted latch is -0.055 to 0.090 mV, and
+preamp_settling, counted in the p1e high time of the extracted clkgen, is 11.33 to 15.00
+against 9. The block configurations' own rows read: the preamp's injection 0.013 to 0.018
+mV, the latch's decision 2.55 to 2.96 ns, clkgen's smaller gap 33.77 to 36.11 ns, the por's
+first release 2.515 to 2.833 V, the crossing delay 0.40 to 0.56 ns, and lvlup switches at
+the slow high-supply pair. All six planted faults were caught, and the seven drawn blocks
+passed DRC, LVS and extraction. The pending list is empty.
 
 The threshold set's rows are the project's own (signoff/resaz.toml), from the same run.
 level_threshold and level_hysteresis come from one level run a code and corner at codes 01,
@@ -90,11 +95,11 @@ datasheet gives the thresholds of every code:
 | row | limit | worst | at | tt | slow | fast |
 |---|---|---|---|---|---|---|
 | park_ok | at least 1 | 1 | tt | 1 | 1 | 1 |
-| level_threshold (mV) | -8 to 8 | -0.547 | tt thr=1 | -0.547 to -0.545 | -0.047 to -0.045 | -0.547 to -0.544 |
-| level_hysteresis (mV) | 10 to 20 | 13.486 | fast thr=3 | 13.987 to 15.484 | 13.487 to 14.984 | 13.486 to 15.484 |
+| level_threshold (mV) | -8 to 8 | -0.547 | tt thr=1 | -0.547 to -0.545 | -0.047 to -0.046 | -0.547 to -0.545 |
+| level_hysteresis (mV) | 10 to 20 | 13.486 | slow thr=3 | 13.987 to 15.484 | 13.486 to 15.484 | 13.486 to 15.484 |
 | level_mismatch (mV) | -8 to 8 | -0.545 | tt thr=3 sample 3 | -0.545 to 0.455 |  |  |
 | level_change_released (V) | at least 0.9 | 1.08 | slow | 1.2 | 1.08 | 1.32 |
-| level_change (us) | at most 5 | 2.7543 | slow | 2.754 | 2.7543 | 2.7538 |
+| level_change (us) | at most 5 | 2.7547 | slow | 2.7543 | 2.7547 | 2.7541 |
 
 level_threshold is the falling threshold less its level (1.020, 0.960 or 0.900 V), and
 level_change_released reads RST_N, which sits at VDDL once released.
@@ -103,12 +108,14 @@ The falling threshold on the schematic and on the extracted netlists:
 
 | netlist | tt | slow | fast |
 |---|---|---|---|
-| every block a schematic (fall, `--schematic`, commit 6c8a740) | 1.079453 | 1.079453 | 1.079453 |
-| sampler, preamp and latch extracted (CI run above) | 1.079453 | 1.079953 | 1.079453 |
+| every block a schematic (fall, `--schematic`, commit 6c8a740, whose chain schematics are today's) | 1.079453 | 1.079453 | 1.079453 |
+| sampler, preamp and latch extracted (CI run of 6c8a740) | 1.079453 | 1.079953 | 1.079453 |
+| every analog block extracted (CI run above) | 1.079453 | 1.079953 | 1.079453 |
 
-Both rows read the fall bench's 0.5 mV second pass. At slow the extracted chain turns one
+Each row reads the fall bench's 0.5 mV second pass. At slow the extracted chain turns one
 step earlier than the schematic, a shift of one step and no more than 0.5 mV, and at tt and
-fast both turn at the same step.
+fast both turn at the same step. Drawing clkgen and the crossings moved no threshold by a
+step.
 
 ### Bench time
 
@@ -121,48 +128,45 @@ their ramp give no clocks. A fault's runs are those of its rerun on the patched 
 | bench | runs | clocks a run | seconds | seconds a clock |
 |---|---|---|---|---|
 | fault az_dummy_phase (frontend) | 3 | 4 | 11 | 0.9 |
-| fault group_a_park_inverted (clkgen) | 3 | 7 | 76 | 3.6 |
-| fault hyst_drive_inverted (params) | 3 |  | 537 |  |
+| fault group_a_park_inverted (clkgen) | 3 | 7 | 74 | 3.5 |
+| fault hyst_drive_inverted (params) | 3 |  | 503 |  |
 | fault hyst_equals_rst_n (logic) | 1 |  | 1 |  |
-| clkgen | 3 | 7 | 79 | 3.8 |
-| fall | 27 | 12 to 15 | 2046 | 5.7 |
-| falsetrip | 3 |  | 225 |  |
-| flow | 1 |  | 45 |  |
-| frontend | 3 | 4 | 13 | 1.1 |
-| function | 3 | 30 | 1140 | 12.7 |
-| hyst | 3 | 38 to 43 | 1582 | 12.9 |
-| injection | 3 | 4 | 27 | 2.2 |
-| latch | 4 | 17 | 168 | 2.5 |
-| level | 17 | 21 to 25 | 2227 | 5.7 |
-| logic | 1 |  | 0 |  |
-| lvlup | 4 | 2 | 3 | 0.4 |
-| model | 3 |  | 597 |  |
+| clkgen | 3 | 7 | 80 | 3.8 |
+| fall | 27 | 12 to 15 | 1789 | 4.9 |
+| falsetrip | 3 |  | 209 |  |
+| flow | 1 |  | 46 |  |
+| frontend | 3 | 4 | 11 | 0.9 |
+| function | 3 | 31 | 1281 | 13.8 |
+| hyst | 3 | 38 to 43 | 1802 | 14.7 |
+| injection | 3 | 4 | 24 | 2.0 |
+| latch | 4 | 17 | 161 | 2.4 |
+| level | 17 | 21 to 26 | 1841 | 4.7 |
+| logic | 1 |  | 1 |  |
+| lvlup | 4 | 2 | 2 | 0.2 |
+| model | 3 |  | 564 |  |
 | noise | 3 |  | 2 |  |
-| params | 3 |  | 227 |  |
-| pm | 3 | 2 | 54 | 9.0 |
-| por | 12 |  | 13 |  |
-| porsense | 4 |  | 5 |  |
-| powerlate | 3 | 50 | 928 | 6.2 |
-| powerup | 6 | 18 to 100 | 2808 | 7.9 |
+| params | 3 |  | 196 |  |
+| pm | 3 | 2 | 53 | 8.8 |
+| por | 12 |  | 54 |  |
+| porsense | 4 |  | 25 |  |
+| powerlate | 3 | 50 | 1154 | 7.7 |
+| powerup | 6 | 18 to 100 | 3387 | 9.5 |
 | settle | 3 | 2 | 1 | 0.2 |
-| step | 3 | 28 | 1138 | 13.5 |
-| supply | 1 | 19 | 227 | 11.9 |
-| xdown | 3 | 1 | 3 | 1.0 |
+| step | 3 | 29 | 1282 | 14.7 |
+| supply | 1 | 19 | 269 | 14.2 |
+| xdown | 3 | 1 | 2 | 0.7 |
 
-CI took 2370 s. Of that, signoff reports 1748 s for the spec rows of signoff/resaz.toml and
-355 s for its faults, and the two block configurations of the preamp and the latch took
-about a minute together. The rest went to the tcltest suite, the layout rule measurement
-and the sampler's configuration. The spec runs add up to 13,558 s on one thread each, so on
-8 cores the spec rows are set by that sum. The three power-up runs with the 100 us ramp took
-665 to 787 s each. A whole-circuit clock cost about 13 s at the three corners and an
-analog-chain clock about 5.7 s. The CI run of 8e2b63e reported 8 s and 3.6 s on the machine
-of its session. On this session's machine the fall bench at tt spent a third more time a
-clock with the threshold set's clkgen flops, group drives and lvlup cells (68 transistors
-more in the chain) than without them, and the fall, level and hyst benches now search each
-threshold in two passes to keep CI under 45 minutes (see doc/failures.rst). A later run of
-`.ci/run` on a clean clone of commit 9077384, which changes only documents and plots after
-6c8a740, printed the same tables of the specification's and the project's rows, ended in
-SIGNOFF PASS on all four configurations and took 2394 s.
+CI took 2442 s. Of that, signoff reports 1834 s for the spec rows of signoff/resaz.toml and
+336 s for its faults, and the seven block configurations took about three minutes together.
+The rest went to the tcltest suite and the layout rule measurement. The spec runs add up to
+14,825 s on one thread each, so on 8 cores the spec rows are set by that sum. The three
+power-up runs with the 100 us ramp took 850 to 936 s each. A whole-circuit clock cost about
+14 s at the three corners and an analog-chain clock about 4.8 s. With clkgen, por and the
+crossings drawn, the chain clock of the fall bench at tt took 3.5% longer than with their
+schematics (67.5 s against 65.2 s for the same run, one at a time). Against the CI run of
+6c8a740 (2370 s, the three later blocks as schematics), the whole-circuit clock went from
+about 13 s to 14 s and the chain clock in CI from 5.7 s to 4.8 s. The function and step
+benches gained a clock each (see doc/failures.rst).
 
 Stock ngspice 45 stops every whole-chain transient with "timestep too small". Every
 simulation therefore runs with sim/osdi_guard.c preloaded, which mends how ngspice retries a
@@ -211,10 +215,11 @@ reset.
 | seq | VDDL VSS clk dec por rst_n hyst | rtl/seq.sv synthesised by Yosys to sg13g2_stdcell (21 cells) |
 
 Junction areas and perimeters of the MOS devices are left at zero in the cells, in which
-case the kit's model computes them from the width and the finger count. The sampler, the
-preamp and the latch are simulated from their extracted layouts (capacitance only) in every
-bench that holds them. The other blocks are schematics, and the nets between blocks carry an
-estimated wire load (the kit's cparasitic) in cells/resaz.spice and the chain decks.
+case the kit's model computes them from the width and the finger count. Every analog block
+is simulated from its extracted layout (capacitance only) in every bench that holds it, and
+the sequencer from the kit's standard-cell netlists. The only estimated loads left are the
+wires between blocks (the kit's cparasitic in cells/resaz.spice and the chain decks), which
+stay until the blocks are placed in one macro.
 
 ## Sampler layout
 
@@ -249,8 +254,9 @@ datasheet's other plots.
 ## Comparator layout
 
 layout/preamp.py and layout/latch.py draw the preamp and the latch with the kit's PCells
-into build/gds, each wire drawn by the script. What the three layout scripts share (layers,
-cuts, labelled ports, tie strips and rings) is in layout/common.py.
+into build/gds, each wire drawn by the script. What the seven layout scripts share (layers,
+cuts, labelled ports, tie strips, rings, Metal1 stubs, vias and Metal2 tracks) is in
+layout/common.py.
 
 The preamp is 58.8 by 35.6 um (2,093 um2). Its input pair is one row of 34 fingers of 10 um,
 the 32 active ones in the order ABBA around shared drains and a dummy at each end, in an
@@ -286,7 +292,7 @@ preamp's row is the top-plate injection at the rail within 1.0 mV, on a bench
 (benches/injection.sp) in which cap_cmim stand-ins for the rail, hysteresis and reference
 units have their bottom plates stepped as the phases step them. The latch's row is a correct
 decision within 30 ns for 1 mV of either sign at its input. `make rules` measures LU.b and
-the wide-metal spacing rules on all three GDS files.
+the wide-metal spacing rules on every GDS file.
 
 The injection bench also holds top and drives p1e and p1eb alone with both switches off, and
 prints the charge each puts on top referred to the rail as q/C_R (C_R = 1.4 pF) and their
@@ -297,6 +303,36 @@ top and any of those four nets. The latch bench prints its offset, vaz less in a
 from a staircase of 0.6 mV steps that rises and then falls through the sampled level, so it
 is known to about 0.3 mV.
 
+## Clock generator, power-on reset and crossings layout
+
+layout/clkgen.py draws clkgen (46.4 by 62.6 um) as four stripes, each an NMOS row and a
+PMOS row about a Metal2 channel, whose tracks the script assigns from the pins so that an
+NMOS stub and a PMOS stub never meet, and whose device table is checked against
+cells/clkgen.spice. The delay and gap capacitors lie over or beside their own starved
+inverters, which keeps delay, hold1 and hold2 near 5 fF of wire, since that wire widens the
+gaps and shortens the autozero window. The phase and switch drives leave on the top edge at
+the spacing of the sampler's gate ports, and p1e and p1eb leave as an adjacent pair.
+
+![clkgen layout](doc/clkgen_layout.png)
+
+layout/por.py draws the power-on reset (217.2 by 28.9 um). Its rhigh resistors are folded
+into equal segments, with xra and xrb and likewise xrtop and xrbot interleaved, the nine
+PNP units form a 3 x 3 block around the unit device, and the three holding capacitors are
+cap_cmim. The devices are grouped by function so that cmp, gain and pbias stay short,
+because their wiring delays the release on a fast ramp. The 200 um bias device sets the
+cell's length. layout/xdown.py and layout/lvlup.py draw the two crossings (7.9 by 10.8 um
+and 19.1 by 14.1 um), each with its lv PMOS in a VDDL well of its own, spaced from the VDDA
+wells by the kit's rule for wells on different nets.
+
+![por layout](doc/por_layout.png)
+
+signoff/clkgen.toml, por.toml, xdown.toml and lvlup.toml check each block with DRC, LVS
+and extraction, and hold one row on the block alone: the smaller non-overlap gap at least
+15 ns, the first release of the power-on reset between 2.4 and 2.9 V of VDDA on each ramp,
+the crossing delay at most 20 ns, and lvlup switching at ss, -40 C with VDDA at 3.63 V and
+VDDL at 1.08 V. The datasheet compares each block's figures on its schematic and its
+extraction.
+
 ## Benches
 
 Every bench is a plain ngspice deck in benches/, and the figures that a deck can't print
@@ -305,10 +341,10 @@ through 1 ohm, VREF is 0.600 V through 1 kohm, IBIAS is 1 uA fed from VDDA with 
 parallel, CLK swings from 0 to VDDA with 5 ns edges through 1 kohm, and RST_N loads an
 sg13g2_buf_1 input. In the function, hyst, step and supply benches the supplies ramp up in
 0.35 us, and VREF and IBIAS rise with VDDA and are held from VDDA = 1.2 V on, as a bandgap
-holds them. RST_N is then released at 10 us at every corner, and the rail's stimulus starts
-at 11 us in the function, hyst and step benches and at 13 us in the supply bench. A 1 us
-ramp releases it at 11 us, and a 0.2 us ramp makes the guard clamp an accepted point at the
-fast corner. The powerup and powerlate benches ramp
+holds them. RST_N is then released at 10 us at tt and fast and at 11 us at slow, where the
+drawn por is slower, and the rail's stimulus starts at 11 us in the hyst bench, at 12 us in
+the function and step benches and at 13 us in the supply bench. A 0.2 us ramp makes the
+guard clamp an accepted point at the fast corner. The powerup and powerlate benches ramp
 their supplies as the table gives.
 
 Thresholds are read at the strobe of the first decision of the new sign, and a threshold
@@ -329,11 +365,11 @@ which that never happens runs out its ramp and fails.
 
 | bench | circuit | figures |
 |---|---|---|
-| function | whole circuit, rail 1.2 V down to 1.04 V from 11 us and back, 40 mV a clock | ok, and a table of every decision and RST_N |
+| function | whole circuit, rail 1.2 V down to 1.04 V from 12 us and back, 40 mV a clock | ok, and a table of every decision and RST_N |
 | fall | analog chain and crossings, hysteresis released, first pass from 1.0885 V at 4.6 us toward 1.0715 V | vfall_v |
 | level | analog chain and crossings at codes 01, 10 and 11 (thr), first pass from 8.5 mV above the level at 4.6 us toward 8.5 mV below it, then hysteresis held and a rising first pass toward 28 mV above the level | vfall_v, vrise_v, hyst_mv, vfall_error_mv |
 | hyst | whole circuit, first pass from 1.0885 V at 12 us toward 1.0715 V, then a rising first pass toward 1.110 V from 8 mV above the rail at which RST_N fell | vfall_v, vrise_v, hyst_mv, rst_fall_v, rst_rise_v |
-| step | whole circuit, rail from 1.2 to 1.0 V in 1 us at 11.2 us; code 11 at 15.25 us and 00 at 25.25 us | delay_us, level_released, level_delay_us |
+| step | whole circuit, rail from 1.2 to 1.0 V in 1 us at 12.2 us; code 11 at 16.25 us and 00 at 26.25 us | delay_us, level_released, level_delay_us |
 | powerup | whole circuit, VDDA, VDDL and VCORE ramp together in 10 us and 100 us | release_rail_v |
 | powerlate | whole circuit, VDDL and a 1.088 V rail first, VDDA 20 us later | late_rst_max_v |
 | supply | whole circuit, six whole clocks from 13 us with reset released | idd_ua |
@@ -356,10 +392,12 @@ specification's ranges cross, from benches/crossings.toml, which includes the pr
 configuration and adds the corners (ss at -40 C with VDDA 3.63 V and VDDL 1.08 V; ff at
 125 C with VDDA 2.97 V and VDDL 1.08 V; ss MOS with bcs passives; ff MOS with wcs passives),
 and writes runs/crossings.txt. Slow and cold at VDDA 2.97 V is the locked slow corner. CI
-does not run it. Its last record, of commit 47d782f with the sampler, preamp and latch
-extracted, met every row of those benches. A run at commit 2c7d09d, whose record that one
-replaced, missed preamp_settling at fast with wcs passives (8.90 against 9), which the
-14-unit tail mended (see doc/failures.rst).
+does not run it. Its last record, of commit ff662e0 with every analog block extracted, met
+every row of those benches. The least margins there are preamp_settling at fast with wcs
+passives (9.12 against 9) and the clock current at the same crossing (7.53 uA against
+8 uA). A run at commit 2c7d09d missed preamp_settling at that crossing (8.90), which the
+14-unit tail mended, and a run with the first drawn por missed porsense at ff, 125 C with
+VDDA 2.97 V, which 1.3 bias currents on xref mended (see doc/failures.rst).
 
 Six planted faults, each a patch in tests/faults/ that `signoff run` applies to a copy,
 show that a slip is caught:
@@ -414,8 +452,8 @@ bench that runs that circuit for the model. `falsetrip` is described below.
 `make falsetrip` runs 200,000 model compares with the rail 1 mV above the model's threshold
 computed from its parameters, noise on, at seed 1 and the typical corner, and writes
 runs/falsetrip.txt. The bench first checks with noise off that the model turns within
-10 uV of that threshold. Its last record, of commit 17f2b2f with the extracted sampler,
-preamp and latch, put the rail at 1.080416 V and gave no false reset. The same bench
+10 uV of that threshold. Its last record, of commit ff662e0 with every analog block
+extracted, put the rail at 1.080456 V and gave no false reset. The same bench
 (`falsetrip`) feeds the stretch row false_reset at every corner.
 
 ## Sequencer
@@ -490,7 +528,7 @@ guard changes only iterates that are not accepted. If it had to change an accept
 it prints the node and the time and ngspice exits 1, and such a result must not be used.
 OSDI_GUARD_VERBOSE=1 prints its counters at exit. Include cells/resaz.spice for the
 schematic of every block, or a drawn block's extraction from `signoff extract
-signoff/NAME.toml` (sampler, preamp, latch) in place of its cells/NAME.spice. The bench sources must provide what
+signoff/NAME.toml` in place of its cells/NAME.spice. The bench sources must provide what
 the benches above provide: a 1 MHz clock with edges of a few ns, and a reference and bias of
 the impedances given, since the reference carries a switched capacitive load every clock.
 
@@ -505,8 +543,8 @@ the impedances given, since the reference carries a switched capacitive load eve
 | tcl/ | measurements: raw-file reader, crossings, decisions at the strobe, worst of corners; the results table |
 | flow/ | the sequencer's Yosys script for the simulation netlist, and its OpenROAD flow script, configuration and constraints |
 | sim/ | the Newton guard preloaded into ngspice |
-| layout/ | the KLayout scripts that draw the sampler, the preamp and the latch, what they share (common.py), the PNG script and the rule measurement |
-| signoff/ | resaz.toml, the locked limits copy, sampler.toml, preamp.toml, latch.toml, pending |
+| layout/ | the KLayout scripts that draw the seven analog blocks, what they share (common.py), the PNG script and the rule measurement |
+| signoff/ | resaz.toml, the locked limits copy, one configuration a drawn block (sampler, preamp, latch, clkgen, por, xdown, lvlup), pending |
 | tests/ | tcltest files, the cases they read (cases/), the sequencer's bench and reset test (logic/) and the planted faults (faults/) |
 | runs/ | recorded results of make targets that CI does not run (crossings.txt, falsetrip.txt) |
 | doc/ | datasheet, design review, design failures, plots and their gnuplot scripts (plots/) |
