@@ -449,13 +449,8 @@ class Clkgen(Drawing):
                 if pin_net != net or where != channel:
                     continue
                 self.m1(x, self.pin_start(stripe, x, side, kind, frame), y, net)
-                close = [via for via in vias if abs(via - x) < 0.45]
-                if close:
-                    self.rect("Metal1", min(x, close[0]) - 0.08, y - 0.145, max(x, close[0]) + 0.08, y + 0.145)
-                else:
-                    self.via1(x, y)
-                    vias.append(x)
-            self.rect("Metal2", min(xs[net]) - 0.15, y - 0.15, max(xs[net]) + 0.15, y + 0.15)
+                self.land(x, y, vias)
+            self.m2(y, min(xs[net]), max(xs[net]))
 
     def pin_start(self, stripe, x, side, kind, frame):
         if kind == "gate":

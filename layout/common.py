@@ -132,6 +132,15 @@ class Drawing:
         self.via("Via1", x, y)
         self.rect("Metal2", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
 
+    def land(self, x, y, vias):
+        # a pin just beside another of its net joins that via on metal1
+        close = [via for via in vias if abs(via - x) < 0.45]
+        if close:
+            self.rect("Metal1", min(x, close[0]) - 0.08, y - 0.145, max(x, close[0]) + 0.08, y + 0.145)
+        else:
+            self.via1(x, y)
+            vias.append(x)
+
     def m2(self, y, x1, x2, width=0.3):
         self.rect("Metal2", min(x1, x2) - 0.15, y - width / 2, max(x1, x2) + 0.15, y + width / 2)
 

@@ -106,13 +106,7 @@ class Latch(Drawing):
                 if pin_net != net:
                     continue
                 self.m1(x, near, y, net)
-                close = [via for via in vias if abs(via - x) < 0.45]
-                if close:
-                    # a pin just beside another of its net joins that via on metal1
-                    self.rect("Metal1", min(x, close[0]) - 0.08, y - 0.145, max(x, close[0]) + 0.08, y + 0.145)
-                else:
-                    self.via1(x, y)
-                    vias.append(x)
+                self.land(x, y, vias)
                 xs.append(x)
         self.m2(y, min(xs), max(xs))
         return xs
