@@ -441,3 +441,48 @@ counts as no catch. Its layout rebuild ran beside that of hyst_drive_inverted, a
 kit's PCell library writes and deletes one fixed file name in the temporary folder when it
 loads, so one process deleted the other's file. Each layout script now gives the library a
 temporary folder of its own.
+
+Power-on reset release spread by comparator offset
+--------------------------------------------------
+
+In a fixed-seed mismatch run of the extracted por, 40 samples at each of tt, slow and fast
+with VDDA ramped in 100 us to 2.97 V and held to 500 us (porstart bench), sample 2 never
+released reset at any corner, and the others released between 1.88 and 2.94 V. The
+detector compares e1 with n2, whose difference moves by only about 37 mV for each volt of
+VDDA near the trip, so each millivolt of comparator offset moves the release by about
+27 mV. The 2 by 2 um pair and the 0.5 by 2 um mirror gave about 10 mV of offset. Below
+about 1.3 V of VDDA at slow the PNPs carry no current and e1 equals n2, so a comparator
+waking with offset of the wrong sign could release as the bias came up.
+
+Three designs failed before the one now drawn, each in schematic runs:
+
+- A 8 by 8 um pair and a mirror of 1 by 40 um in strong inversion cut the offset, but the
+  mirror's 250 fF of gate let cmp rise on xpa's current before xno conducted, so the
+  nominal cell released at 0.6 to 1.5 V of VDDA on 100 us and 1 ms ramps.
+- Swapping the mirror, so that cmp rises towards reset as the bias wakes, left xload
+  pulling gain up before xcs could hold it, and the cell released at 0.95 V on a 1 ms ramp
+  at slow.
+- A 4 by 4 um pair and a 1 by 2 um mirror with 2 Mohm source resistors released every
+  sample of the 100 us run, but on 10 us ramps samples released at 2.1 V at slow. xbias
+  wakes only at 1.9 to 2.1 V of VDDA there, the comparator tail then jumps by 0.8 V, and
+  the charge it couples through the pair reaches n2, the higher-impedance input, more
+  than e1. A capacitor on pbias alone, which biases the tail early on fast ramps, made
+  four samples at fast release at 0.76 V, because the early tail current reached cmp
+  before the mirror conducted.
+
+The cell now has a 6 by 6 um pair drawn as two halves each side, a 2 by 2 um mirror with
+2.0 Mohm source resistors, and these additions: xrg puts the e1 branch on a tap 4% above
+vx, so e1 sits above n2 while the PNPs are off; xcg, with its gate on the mirror, keeps xcs
+from pulling gain down until the mirror conducts; and 48 fF from pbias to VSS biases the
+comparator early on a fast ramp. xcs is 0.5 by 1 um, so gain falls once cmp is a little
+above the mirror, and xrc was lengthened to 162 um to flatten the trip over corners. In
+the same mismatch run on the extracted cell every sample releases, at 2.524 to 2.739 V
+(signoff sim of porstart with 40 samples), and on 10 us ramps to 2.97 V the same samples
+release at 2.475 to 2.905 V. The mirror resistors make the cell 314.4 by 32.9 um.
+
+The first drawing of this cell reasserted reset on a 10 us fall of VDDA only at 1.19 V at
+fast, against 1.96 V for its schematic and 1.67 V for the earlier drawn cell. Gain had
+36 fF of wiring, 15 fF of it to VDDA, which a falling VDDA drags down while the single
+bias current of xload pulls it up. xload now carries two bias currents, which puts the
+reassertion on a 10 us fall at 1.66 to 1.94 V over the corners and 1.62 to 1.91 V at the
+crossings.

@@ -17,7 +17,9 @@ BANK_Y = 5.0
 TRACK = 0.6
 TRACK_LOW = BANK_Y + 1.0
 TRACK_HIGH = BANK_Y + 11.4
-ROW_Y = BANK_Y + 18.1
+UPPER_LOW = BANK_Y + 17.3
+UPPER_COUNT = 5
+ROW_Y = BANK_Y + 22.1
 GAP = 1.0
 M3_SPACE = 0.6
 FIRST_FREE = 7
@@ -26,25 +28,31 @@ MIRROR_LEVEL = 13
 
 # resistor bank sections, left to right: resistor, net at the first and last column, segment length
 SECTIONS = [
-    [("xrc", "e2", "n2", 12, 12.5)],
-    [("xra", "e1", "vx", 50, 12.5), ("xrb", "n2", "vx", 50, 12.5)],
-    [("xrtop", "tap", "vx", 48, 15.0), ("xrbot", "VSS", "vx", 50, 15.0)],
+    [("xrc", "e2", "n2", 12, 13.5)],
+    [("xra", "e1", "vxa", 50, 12.5), ("xrb", "n2", "vx", 50, 12.5)],
+    [("xrtop", "tap", "vxa", 46, 15.0), ("xrbot", "VSS", "vx", 50, 15.0)],
+    [("xrg", "vxa", "vx", 2, 15.0)],
+    [("xrsm", "sm", "VSS", 54, 12.5), ("xrso", "so", "VSS", 54, 12.5)],
     [("xrhyst", "tap", "VDDA", 8, 12.5)],
 ]
 
 # row groups left to right, nmos on the ring and pmos in their own vdda wells, each function together
 # so its nets stay short: name, kind, w, l, drain, gate, source. xbm sits just right of the pmos
-# bias group and xpa next to xcs, because the release on a fast ramp follows the wiring on pbias and cmp
+# bias group, and the pair is drawn b-a-a-b next to xcs so that cmp is the short net, because the
+# release on a fast ramp follows the wiring on pbias and cmp
 GROUPS = [
     [("xbn", "n", 1.0, 2.0, "nbias", "nbias", "VSS"),
-     ("xnm", "n", 0.5, 2.0, "mirror", "mirror", "VSS"),
-     ("xno", "n", 0.5, 2.0, "cmp", "mirror", "VSS"),
-     ("xcs", "n", 0.3, 4.8, "gain", "cmp", "VSS")],
-    [("xpa", "p", 2.0, 2.0, "cmp", "e1", "tail"),
-     ("xpb", "p", 2.0, 2.0, "mirror", "n2", "tail"),
+     ("xnm", "n", 2.0, 2.0, "mirror", "mirror", "sm"),
+     ("xno", "n", 2.0, 2.0, "cmp", "mirror", "so"),
+     ("xcg", "n", 1.0, 1.0, "gate_s", "mirror", "VSS"),
+     ("xcs", "n", 0.5, 1.0, "gain", "cmp", "gate_s")],
+    [("xpb1", "p", 3.0, 6.0, "mirror", "n2", "tail"),
+     ("xpa1", "p", 3.0, 6.0, "cmp", "e1", "tail"),
+     ("xpa2", "p", 3.0, 6.0, "cmp", "e1", "tail"),
+     ("xpb2", "p", 3.0, 6.0, "mirror", "n2", "tail"),
      ("xtail", "p", 3.0, 2.0, "tail", "pbias", "VDDA"),
      ("xbp", "p", 1.0, 2.0, "pbias", "pbias", "VDDA"),
-     ("xload", "p", 1.0, 2.0, "gain", "pbias", "VDDA"),
+     ("xload", "p", 2.0, 2.0, "gain", "pbias", "VDDA"),
      ("xref", "p", 1.3, 2.0, "sense", "pbias", "VDDA")],
     [("xbm", "n", 1.0, 2.0, "pbias", "nbias", "VSS"),
      ("xtn2", "n", 0.5, 0.5, "trig_n", "gain", "VSS"),
@@ -67,7 +75,7 @@ KEEP = ("xkeep", "lv", 0.15, 20.0, "por_l", "VSS", "VDDL")
 BIAS = ("xbias", "p", 0.3, 200.0, "nbias", "VSS", "VDDA")
 
 # mim capacitors: name, side, top plate net, bottom plate net, row group they sit under
-CAPS = [("xcup", 2.53, "gain", "VDDA", 2), ("xcsense", 2.53, "sense", "VDDA", 4), ("xcpl", 4.42, "por_l", "VDDL", 5)]
+CAPS = [("xcpb", 5.6, "pbias", "VSS", 1), ("xcup", 2.53, "gain", "VDDA", 2), ("xcsense", 2.53, "sense", "VDDA", 4), ("xcpl", 4.42, "por_l", "VDDL", 5)]
 
 # pnp array, unit first
 PNPS = [("xq1", "e1")] + [(f"xq2{letter}", "e2") for letter in "abcdefgh"]
@@ -255,7 +263,11 @@ class Por(Drawing):
     # tracks
 
     def tracks(self):
-        count = int(round((TRACK_HIGH - TRACK_LOW) / TRACK)) + 1
+        # a band over the bank below its terminals, and a second one between the terminals and the row
+        lower = int(round((TRACK_HIGH - TRACK_LOW) / TRACK)) + 1
+        levels = [TRACK_LOW + index * TRACK for index in range(lower)]
+        levels += [UPPER_LOW + index * TRACK for index in range(UPPER_COUNT)]
+        count = len(levels)
         taken = [[] for _ in range(count)]
         spans = {net: (min(xs) - 0.5, max(xs) + 0.5) for net, xs in self.points.items()}
 
@@ -276,7 +288,7 @@ class Por(Drawing):
             for level in (middle - 1, middle, middle + 1):
                 taken[level].append(spans[net])
             assigned[net] = middle
-        shield = (TRACK_LOW + (FIRST_FREE + 4) * TRACK, TRACK_LOW + (FIRST_FREE + 2) * TRACK) + spans["pbias"]
+        shield = (levels[FIRST_FREE + 4], levels[FIRST_FREE + 2]) + spans["pbias"]
         for net, (low, high) in sorted(spans.items(), key=lambda item: item[1]):
             if net in assigned:
                 continue
@@ -286,7 +298,7 @@ class Por(Drawing):
                 fail(f"{net} finds no free track over the bank")
             assigned[net] = level
             taken[level].append((low, high))
-        heights = {net: TRACK_LOW + index * TRACK for net, index in assigned.items()}
+        heights = {net: levels[index] for net, index in assigned.items()}
         for net, xs in self.points.items():
             self.rect("Metal2", min(xs) - 0.15, heights[net] - 0.15, max(xs) + 0.15, heights[net] + 0.15)
         for riser in self.risers:
@@ -430,7 +442,7 @@ def main():
             d.rect("Metal4", px - 0.2, py - 0.2, px + 0.2, py + 0.2)
             d.points.setdefault(net, []).append(px)
             d.stacks.append((net, px, py))
-        x += side + 3.5
+        x += side + 4.0
 
     heights = d.tracks()
     for net, px, py in d.stacks:
