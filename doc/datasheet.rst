@@ -144,13 +144,14 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from one run of the project's CI (``make test``) on a clean clone
-of commit ab0674e, at the typical (tt, 3.3 V, 27 C), slow (ss, 2.97 V, -40 C, wcs passives)
+of commit 32fa816, at the typical (tt, 3.3 V, 27 C), slow (ss, 2.97 V, -40 C, wcs passives)
 and fast (ff, 3.63 V, 125 C, bcs passives) corners. The source column says what was
 simulated: every analog block from its extracted layout (capacitance only) with the
 sequencer from the kit's standard-cell netlists, or the real-number model, and names the
 bench. A value is the range over the three corners, or the one corner at which its row is
-held. The rows at codes 01, 10 and 11 and the code change hold the project's own limits
-(signoff/resaz.toml), and every other limit is the specification's.
+held. The rows at codes 01, 10 and 11, the code change and the 2.4 V floor of the power-on
+reset release hold the project's own limits (signoff/resaz.toml), and every other limit is
+the specification's.
 
 .. list-table::
    :header-rows: 1
@@ -223,14 +224,19 @@ held. The rows at codes 01, 10 and 11 and the code change hold the project's own
      - extracted blocks (pm)
    * - supply current, VDDA and VDDL, tt
      - at most 60
-     - 26.0
+     - 26.1
      - uA
      - extracted blocks (supply)
-   * - power-on reset release, VDDA
+   * - power-on reset release, VDDA, ramps of 10 us, 100 us and 1 ms
      - 2.4 to 2.97
-     - 2.515 to 2.833
+     - 2.571 to 2.813
      - V
      - extracted blocks (por)
+   * - power-on reset release, VDDA, 40 mismatch samples a corner, 100 us ramp to 2.97 V
+     - 2.4 to 2.97
+     - 2.524 to 2.739
+     - V
+     - extracted blocks (porstart)
    * - preamp open-loop gain
      - at least 40
      - 46.0 to 50.7
@@ -300,9 +306,14 @@ RST_N follows a threshold with a lag set by the counts.
 Power-up
 --------
 
-Until VDDA reaches the power-on reset's release level (2.51 to 2.83 V over corners and
-ramps of 10 us, 100 us and 1 ms) and VDDL is present, the power-on reset holds RST_N low,
-and its zero-current state holds reset as well. The power-on reset puts the sequencer in
+Until VDDA reaches the power-on reset's release level and VDDL is present, the power-on
+reset holds RST_N low, and its zero-current state holds reset as well. The release level is
+2.571 to 2.813 V over the corners and ramps of 10 us, 100 us and 1 ms. In the mismatch run,
+40 fixed-seed samples at each corner on a 100 us ramp of VDDA to 2.97 V held to 500 us,
+every sample released, at 2.524 to 2.739 V (2.537 to 2.686 V at tt, 2.524 to 2.657 V at
+slow, 2.539 to 2.739 V at fast), so none released below 2.4 V or failed to release at the
+least VDDA. A falling VDDA reasserts reset at 2.22 to 2.35 V on falls of 100 us and 1 ms
+and at 1.65 to 1.94 V on a 10 us fall. The power-on reset puts the sequencer in
 its asserted state with hysteresis on, so a rail that is up before VDDA but lies between
 the two thresholds keeps RST_N low. With VDDA, VDDL and VCORE ramping together, RST_N is
 first released at a rail of 1.188 (100 us ramp) to 1.200 (10 us ramp) V, above the rising
@@ -792,7 +803,7 @@ The schematic columns come from ``signoff sim --schematic`` runs of the clkgen b
 today's clkgen schematic, which is that of commit 6c8a740 and gives the figures of that
 commit's CI run, and settle_taus from that CI run. The extracted columns come from the CI
 run of commit ab0674e. At the crossing of
-fast, 125 C and VDDA 3.63 V with wcs capacitors (make crossings, commit ff662e0) the clock
+fast, 125 C and VDDA 3.63 V with wcs capacitors (make crossings, commit 592fe7d) the clock
 current is 7.53 uA against 8 uA and settle_taus 9.12 over a p1e high time of 384.1 ns.
 
 Power-on reset layout
@@ -800,15 +811,19 @@ Power-on reset layout
 
 .. image:: por_layout.png
 
-The power-on reset is 217.20 by 28.90 um and passes the kit's DRC and LVS. Its rhigh
-resistors are folded into 218 segments of 0.5 um width at a 0.9 um pitch, with xra and xrb
-interleaved column by column in 12.5 um segments and xrtop and xrbot likewise in 15 um
-segments. The nine pnpMPA form a 3 x 3 block with the unit device xq1 in the middle. The
-three holding capacitors are cap_cmim with their top plates on gain, sense and por_l and
-their bottom plates on the quiet supply. The devices are grouped by function so that gain,
-cmp and pbias stay short, with pbias between a VDDA track and a VDDA shield line, because
-every fF on cmp moves the release on a 10 us ramp by about 23 mV. xkeep sits in a VDDL well
-of its own, more than 1.8 um from the VDDA wells. The 200 um xbias sets the cell's length.
+The power-on reset is 314.40 by 32.90 um and passes the kit's DRC and LVS. Its rhigh
+resistors are folded into 326 segments of 0.5 um width at a 0.9 um pitch, with xra and xrb
+interleaved column by column in 12.5 um segments, xrtop and xrbot likewise in 15 um
+segments and the mirror's source resistors xrsm and xrso in 12.5 um segments. The input
+pair is drawn as two 3 by 6 um halves a side in the order xpb1, xpa1, xpa2, xpb2, so cmp
+stays in the middle of the group. The nine pnpMPA form a 3 x 3 block with the unit device
+xq1 in the middle. The four capacitors are cap_cmim, with their top plates on pbias, gain,
+sense and por_l and their bottom plates on VSS for pbias and on the quiet supply for the
+others. The devices are grouped by function so that gain, cmp and pbias stay short, with
+pbias between a VDDA track and a VDDA shield line. In schematic runs at fast with
+capacitance added on cmp, each fF of it delayed the release on a 10 us ramp by about 8 mV
+and the reassertion on a 10 us fall by about 16 mV. xkeep sits in a VDDL well of its own,
+more than 1.8 um from the VDDA wells. The resistor bank sets the cell's length.
 
 .. list-table:: Power-on reset release in VDDA on ramps of 10 us, 100 us and 1 ms (V)
    :header-rows: 1
@@ -818,17 +833,19 @@ of its own, more than 1.8 um from the VDDA wells. The 200 um xbias sets the cell
      - tt
      - slow
      - fast
-   * - schematic (``signoff sim --schematic``, commit ff662e0)
-     - 2.708, 2.551, 2.525
-     - 2.663, 2.530, 2.508
-     - 2.777, 2.583, 2.551
-   * - extracted (CI run of commit ab0674e)
-     - 2.738, 2.575, 2.531
-     - 2.740, 2.552, 2.515
-     - 2.833, 2.611, 2.557
+   * - schematic (``signoff sim --schematic``, commit 32fa816)
+     - 2.613, 2.587, 2.568
+     - 2.553, 2.573, 2.562
+     - 2.686, 2.599, 2.571
+   * - extracted (CI run of commit 32fa816)
+     - 2.683, 2.619, 2.578
+     - 2.584, 2.597, 2.571
+     - 2.813, 2.639, 2.582
 
-The extracted cell releases later on the 10 us ramp,
-because its wiring slows the comparator and gain stage, whose bias is about 0.15 uA.
+The extracted cell releases later on the 10 us ramp, because its wiring slows the
+comparator and gain stage, whose bias is about 0.15 uA. At slow the 10 us ramp releases
+below the 100 us one on both netlists, since the ramp couples through the wells of the
+input pair, which sit on VDDA, into n2 more than into e1.
 
 Level shifter layouts
 ---------------------

@@ -2,7 +2,8 @@ Design review
 =============
 
 The findings of the design review of the plan (R1 to R9), two cases from a second
-reading of the plan and the specification (C1 and C2), the findings of the review of
+reading of the plan and the specification (C1 and C2), one case from the power-on reset's
+mismatch run (C3), the findings of the review of
 the layout, model and logic sections (L1 to L5) and those of the review of the model
 repair and the comparator layout (M1 to M5) and those of the review of the threshold set
 (T1 to T3) are listed with the case that failed, its severity, the fix and the test or run
@@ -58,7 +59,9 @@ that is not built yet and have no test or run yet.
      - The first release is held at or above 2.4 V of VDDA, and the zero-current state of
        the cell holds reset (por_l is pulled up to VDDL unless the cell's pull-down
        conducts).
-     - por bench, three ramps, every corner (row por_release_min)
+     - por bench, three ramps, every corner (row por_release_min), 2.571 to 2.813 V in CI;
+       porstart bench, 40 mismatch samples a corner (row por_mismatch_level), 2.524 to
+       2.739 V
    * - R6
      - The threshold budget summed to 6.7 mV and lacked the injection of the vaz switch.
      - margin
@@ -105,6 +108,12 @@ that is not built yet and have no test or run yet.
        strobe before it, never counts, and the 0.5 mV pass starts five of its steps back
        from that turn.
      - tcltest cases threshold-fast-ramp and search-one-pass; fall, level and hyst benches
+   * - C3
+     - With mismatch, one sample in 40 never released at VDDA 2.97 V.
+     - the monitor never takes over
+     - Larger pair, degenerated mirror, 4% tap guard, mirror-gated gain stage.
+     - porstart bench, 40 samples a corner (rows por_mismatch_release and
+       por_mismatch_level)
    * - L1
      - The model would take its charge ratios from AC runs of the array alone (rail to top
        about 2.83) but the residual offset from a clocked run, where the input pair's
@@ -218,7 +227,7 @@ that is not built yet and have no test or run yet.
        own copy of clkgen with the clkgen bench's phase loads (benches/clkgen_loads.spice)
        and counts settle_taus in the p1e high time it measures at the same corner.
      - pm bench on the extracted clkgen, every corner (row preamp_settling); make crossings
-       (runs/crossings.txt, commit ff662e0), where fast with wcs passives is the least at
+       (runs/crossings.txt, commit 592fe7d), where fast with wcs passives is the least at
        9.12 over a p1e high time of 384.1 ns
    * - T1
      - The planted fault that parks group A while thr[0] is low puts the threshold at code

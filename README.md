@@ -28,7 +28,7 @@ current from the rail.
 
 Every figure in this table comes from one run of `.ci/run` (`make test`: `signoff run` on
 signoff/clkgen.toml, latch.toml, lvlup.toml, por.toml, preamp.toml, resaz.toml,
-sampler.toml and xdown.toml) on a clean clone of commit ab0674e with an empty HOME, on 8
+sampler.toml and xdown.toml) on a clean clone of commit 32fa816 with an empty HOME, on 8
 cores. All eight configurations ended in SIGNOFF PASS. All seven analog blocks (clkgen,
 sampler, preamp, latch, por, xdown and lvlup) are simulated from their extracted layouts
 (capacitance only) in every bench that holds them, and the sequencer from the kit's
@@ -36,11 +36,14 @@ standard-cell netlists, with transistors. The nets between blocks carry estimate
 loads.
 model_agreement compares the real-number model, whose parameters come from block runs alone,
 with those transistors, and the logic and flow rows judge the sequencer's RTL and its routed
-layout. The mismatch row has 8 fixed-seed samples at each corner. Every row is at threshold
-code 00. The table is the specification's rows as `make table
+layout. The specification's mismatch row has 8 fixed-seed samples at each corner. Every row
+is at threshold code 00. The table is the specification's rows as `make table
 TABLE_ROWS=signoff/resaz.limits.toml` prints them from that run (worst of corners by
-tcl/measure.tcl, and the span at each corner), with the extracted sampler's ratio rows of
-signoff/sampler.toml, one a code.
+tcl/measure.tcl, and the span at each corner), with the project's own power-on reset rows of
+signoff/resaz.toml after por_startup and the extracted sampler's ratio rows of
+signoff/sampler.toml, one a code. por_release_min holds the first release on every ramp at
+or above 2.4 V, and the two mismatch rows come from the porstart bench, 40 fixed-seed
+samples at each corner with VDDA ramped in 100 us to 2.97 V and held to 500 us.
 
 | row | limit | worst | at | tt | slow | fast |
 |---|---|---|---|---|---|---|
@@ -53,8 +56,11 @@ signoff/sampler.toml, one a code.
 | reset_delay (us) | at most 5 | 2.8047 | slow | 2.8043 | 2.8047 | 2.8041 |
 | powerup_hold (V) | at least 1.0957 | 1.188 | fast tramp=100u | 1.1881 to 1.2 | 1.1881 to 1.2 | 1.188 to 1.2 |
 | preamp_pm (deg) | at least 60 | 87.049 | tt | 87.049 | 87.488 | 88.153 |
-| supply_current (uA) | at most 60 | 25.974 | tt | 25.974 |  |  |
-| por_startup (V) | at most 2.97 | 2.8331 | fast tramp=10u | 2.5312 to 2.7382 | 2.5148 to 2.7395 | 2.5572 to 2.8331 |
+| supply_current (uA) | at most 60 | 26.14 | tt | 26.14 |  |  |
+| por_startup (V) | at most 2.97 | 2.8125 | fast tramp=10u | 2.5778 to 2.683 | 2.5712 to 2.597 | 2.5816 to 2.8125 |
+| por_release_min (V), own | at least 2.4 | 2.5712 | slow tramp=1m | 2.5778 to 2.683 | 2.5712 to 2.597 | 2.5816 to 2.8125 |
+| por_mismatch_release, own | at least 1 | 1 | tt vdd=2.97 sample 1 | 1 | 1 | 1 |
+| por_mismatch_level (V), own | 2.4 to 2.97 | 2.5243 | slow vdd=2.97 sample 20 | 2.5368 to 2.6857 | 2.5243 to 2.6565 | 2.5394 to 2.7391 |
 | model_agreement (mV) | at most 2 | 0.4983 | tt | 0.4983 | 0.0018 | 0.4983 |
 | logic_bench | at most 0 | 0 | tt | 0 |  |  |
 | logic_reset | at most 0 | 0 | tt | 0 |  |  |
@@ -82,7 +88,7 @@ mV against 0.24 mV, latch_pedestal on the extracted latch is -0.055 to 0.090 mV,
 preamp_settling, counted in the p1e high time of the extracted clkgen, is 11.33 to 15.00
 against 9. The block configurations' own rows read: the preamp's injection 0.013 to 0.018
 mV, the latch's decision 2.55 to 2.96 ns, clkgen's smaller gap 33.77 to 36.11 ns, the por's
-first release 2.515 to 2.833 V, the crossing delay 0.40 to 0.56 ns, and lvlup switches at
+first release 2.571 to 2.813 V, the crossing delay 0.40 to 0.56 ns, and lvlup switches at
 the slow high-supply pair. All six planted faults were caught, and the seven drawn blocks
 passed DRC, LVS and extraction. The pending list is empty.
 
@@ -127,46 +133,49 @@ their ramp give no clocks. A fault's runs are those of its rerun on the patched 
 
 | bench | runs | clocks a run | seconds | seconds a clock |
 |---|---|---|---|---|
-| fault az_dummy_phase (frontend) | 3 | 4 | 11 | 0.9 |
-| fault group_a_park_inverted (clkgen) | 3 | 7 | 74 | 3.5 |
-| fault hyst_drive_inverted (params) | 3 |  | 503 |  |
+| fault az_dummy_phase (frontend) | 3 | 4 | 12 | 1.0 |
+| fault group_a_park_inverted (clkgen) | 3 | 7 | 81 | 3.9 |
+| fault hyst_drive_inverted (params) | 3 |  | 594 |  |
 | fault hyst_equals_rst_n (logic) | 1 |  | 1 |  |
-| clkgen | 3 | 7 | 80 | 3.8 |
-| fall | 27 | 12 to 15 | 1789 | 4.9 |
-| falsetrip | 3 |  | 209 |  |
-| flow | 1 |  | 46 |  |
-| frontend | 3 | 4 | 11 | 0.9 |
-| function | 3 | 31 | 1281 | 13.8 |
-| hyst | 3 | 38 to 43 | 1802 | 14.7 |
-| injection | 3 | 4 | 24 | 2.0 |
-| latch | 4 | 17 | 161 | 2.4 |
-| level | 17 | 21 to 26 | 1841 | 4.7 |
-| logic | 1 |  | 1 |  |
-| lvlup | 4 | 2 | 2 | 0.2 |
-| model | 3 |  | 564 |  |
-| noise | 3 |  | 2 |  |
-| params | 3 |  | 196 |  |
-| pm | 3 | 2 | 53 | 8.8 |
-| por | 12 |  | 54 |  |
-| porsense | 4 |  | 25 |  |
-| powerlate | 3 | 50 | 1154 | 7.7 |
-| powerup | 6 | 18 to 100 | 3387 | 9.5 |
-| settle | 3 | 2 | 1 | 0.2 |
-| step | 3 | 29 | 1282 | 14.7 |
-| supply | 1 | 19 | 269 | 14.2 |
+| clkgen | 3 | 7 | 106 | 5.0 |
+| fall | 27 | 12 to 15 | 2662 | 7.3 |
+| falsetrip | 3 |  | 277 |  |
+| flow | 1 |  | 58 |  |
+| frontend | 3 | 4 | 15 | 1.2 |
+| function | 3 | 31 | 2657 | 28.6 |
+| hyst | 3 | 38 to 43 | 3551 | 28.9 |
+| injection | 3 | 4 | 33 | 2.8 |
+| latch | 4 | 17 | 238 | 3.5 |
+| level | 17 | 21 to 26 | 2511 | 6.4 |
+| logic | 1 |  | 0 |  |
+| lvlup | 4 | 2 | 3 | 0.4 |
+| model | 3 |  | 749 |  |
+| noise | 3 |  | 3 |  |
+| params | 3 |  | 261 |  |
+| pm | 3 | 2 | 63 | 10.5 |
+| por | 12 |  | 156 |  |
+| porsense | 4 |  | 80 |  |
+| porstart | 120 |  | 1582 |  |
+| powerlate | 3 | 50 | 2339 | 15.6 |
+| powerup | 6 | 18 to 100 | 6362 | 17.9 |
+| settle | 3 | 2 | 2 | 0.3 |
+| step | 3 | 29 | 2571 | 29.6 |
+| supply | 1 | 19 | 475 | 25.0 |
 | xdown | 3 | 1 | 2 | 0.7 |
 
-CI took 2442 s. Of that, signoff reports 1834 s for the spec rows of signoff/resaz.toml and
-336 s for its faults, and the seven block configurations took about three minutes together.
-The rest went to the tcltest suite and the layout rule measurement. The spec runs add up to
-14,825 s on one thread each, so on 8 cores the spec rows are set by that sum. The three
-power-up runs with the 100 us ramp took 850 to 936 s each. A whole-circuit clock cost about
-14 s at the three corners and an analog-chain clock about 4.8 s. With clkgen, por and the
-crossings drawn, the chain clock of the fall bench at tt took 3.5% longer than with their
-schematics (67.5 s against 65.2 s for the same run, one at a time). Against the CI run of
-6c8a740 (2370 s, the three later blocks as schematics), the whole-circuit clock went from
-about 13 s to 14 s and the chain clock in CI from 5.7 s to 4.8 s. The function and step
-benches gained a clock each (see doc/failures.rst).
+CI took 4230 s. Of that, signoff reports 3440 s for the spec rows of signoff/resaz.toml and
+396 s for its faults, and the rest went to the seven block configurations, the tcltest suite
+and the layout rule measurement. The spec runs add up to 27,444 s on one thread each, so on
+8 cores the spec rows are set by that sum. The three power-up runs with the 100 us ramp took
+1540 to 1804 s each. A whole-circuit clock cost about 29 s at the three corners and an
+analog-chain clock about 7 s. The machine ran slower than for the CI run of ab0674e (2442
+s), since the fall bench, which holds no power-on reset, took 7.3 s a clock against 4.9 s
+there. The rest of the rise in the whole-circuit clock, from about 14 s to 29 s, comes from
+the drawn power-on reset. Its extraction holds 5,726 capacitors against 3,686 for the cell
+of ab0674e, nearly all of them on the joints of the resistor segments, to the tracks above
+and to the neighbouring segments. Simulated alone at tt on the 100 us power-up ramp (outside
+CI), it took 30 s against 15 s. The time-outs of the function, step, powerup and powerlate
+benches are 30, 30, 60 and 30 minutes, about twice their slowest runs here.
 
 Stock ngspice 45 stops every whole-chain transient with "timestep too small". Every
 simulation therefore runs with sim/osdi_guard.c preloaded, which mends how ngspice retries a
@@ -315,14 +324,15 @@ the spacing of the sampler's gate ports, and p1e and p1eb leave as an adjacent p
 
 ![clkgen layout](doc/clkgen_layout.png)
 
-layout/por.py draws the power-on reset (217.2 by 28.9 um). Its rhigh resistors are folded
-into equal segments, with xra and xrb and likewise xrtop and xrbot interleaved, the nine
-PNP units form a 3 x 3 block around the unit device, and the three holding capacitors are
-cap_cmim. The devices are grouped by function so that cmp, gain and pbias stay short,
-because their wiring delays the release on a fast ramp. The 200 um bias device sets the
-cell's length. layout/xdown.py and layout/lvlup.py draw the two crossings (7.9 by 10.8 um
-and 19.1 by 14.1 um), each with its lv PMOS in a VDDL well of its own, spaced from the VDDA
-wells by the kit's rule for wells on different nets.
+layout/por.py draws the power-on reset (314.4 by 32.9 um). Its rhigh resistors are folded
+into equal segments, with xra and xrb, xrtop and xrbot, and the two mirror source resistors
+each interleaved, the nine PNP units form a 3 x 3 block around the unit device, and the
+four capacitors are cap_cmim. The input pair is drawn as two halves a side in b-a-a-b
+order. The devices are grouped by function so that cmp, gain and pbias stay short,
+because their wiring delays the release on a fast ramp and the reassertion on a fast fall.
+The resistor bank sets the cell's length. layout/xdown.py and layout/lvlup.py draw the two
+crossings (7.9 by 10.8 um and 19.1 by 14.1 um), each with its lv PMOS in a VDDL well of its
+own, spaced from the VDDA wells by the kit's rule for wells on different nets.
 
 ![por layout](doc/por_layout.png)
 
@@ -341,9 +351,9 @@ through 1 ohm, VREF is 0.600 V through 1 kohm, IBIAS is 1 uA fed from VDDA with 
 parallel, CLK swings from 0 to VDDA with 5 ns edges through 1 kohm, and RST_N loads an
 sg13g2_buf_1 input. In the function, hyst, step and supply benches the supplies ramp up in
 0.35 us, and VREF and IBIAS rise with VDDA and are held from VDDA = 1.2 V on, as a bandgap
-holds them. RST_N is then released at 10 us at tt and fast and at 11 us at slow, where the
-drawn por is slower, and the rail's stimulus starts at 11 us in the hyst bench, at 12 us in
-the function and step benches and at 13 us in the supply bench. A 0.2 us ramp makes the
+holds them. RST_N is then released at 10 us at every corner, and the rail's stimulus starts
+at 11 us in the hyst bench, at 12 us in the function and step benches and at 13 us in the
+supply bench, which leaves a clock of margin for a slower power-on reset. A 0.2 us ramp makes the
 guard clamp an accepted point at the fast corner. The powerup and powerlate benches ramp
 their supplies as the table gives.
 
@@ -376,6 +386,7 @@ which that never happens runs out its ramp and fails.
 | noise | command: .noise of the preamp plus the computed kT/C of the array (an estimate) | trip_noise_uv, ktc_uv |
 | pm | preamp in the autozero loop on the array with the latch as load, and two clocks of clkgen with its phase loads | pm_deg, ugf_hz, p1e_high_ns, settle_taus, az_ron_ohm |
 | por, porsense | power-on reset alone, VDDA ramp in 10 us, 100 us and 1 ms; VDDL ramp | release_vdda_v, por_hyst_mv, sense_ok |
+| porstart | power-on reset alone with the sequencer's two por inverters, VDDA and VDDL ramped together in 100 us and held to 500 us, in the mismatch run | release_vdda_v, released |
 | clkgen, latch, frontend, settle, xdown, lvlup | one block each | the block's own budget; the latch also latch_offset_mv |
 | injection | preamp on cap_cmim stand-ins for the array (signoff/preamp.toml and resaz.toml) | inj_mv; p1e_mv, p1eb_mv, coupling_mv |
 | ratio | command: AC runs of the extracted sampler alone (signoff/sampler.toml) | ratio_err_mv and ratio_err_01_mv to ratio_err_11_mv, threshold_v, top_rail_ff, top_hyst_ff, top_ref_ff, top_a_ff, top_b_ff, drive_coupling_mv, hyst_shift_mv |
@@ -392,8 +403,9 @@ specification's ranges cross, from benches/crossings.toml, which includes the pr
 configuration and adds the corners (ss at -40 C with VDDA 3.63 V and VDDL 1.08 V; ff at
 125 C with VDDA 2.97 V and VDDL 1.08 V; ss MOS with bcs passives; ff MOS with wcs passives),
 and writes runs/crossings.txt. Slow and cold at VDDA 2.97 V is the locked slow corner. CI
-does not run it. Its last record, of commit ff662e0 with every analog block extracted, met
-every row of those benches. The least margins there are preamp_settling at fast with wcs
+does not run it. Its last record, of commit 592fe7d with every analog block extracted, met
+every row of those benches, and the power-on reset there releases at 2.546 to 2.805 V and
+reasserts on a 10 us fall at 1.62 to 1.91 V. The least margins there are preamp_settling at fast with wcs
 passives (9.12 against 9) and the clock current at the same crossing (7.53 uA against
 8 uA). A run at commit 2c7d09d missed preamp_settling at that crossing (8.90), which the
 14-unit tail mended, and a run with the first drawn por missed porsense at ff, 125 C with
