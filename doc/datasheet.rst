@@ -313,9 +313,9 @@ reset holds RST_N low, and its zero-current state holds reset as well. The relea
 every sample released, at 2.524 to 2.739 V (2.537 to 2.686 V at tt, 2.524 to 2.657 V at
 slow, 2.539 to 2.739 V at fast), so none released below 2.4 V or failed to release at the
 least VDDA. A falling VDDA reasserts reset at 2.22 to 2.35 V on falls of 100 us and 1 ms
-and at 1.65 to 1.94 V on a 10 us fall. The power-on reset puts the sequencer in
-its asserted state with hysteresis on, so a rail that is up before VDDA but lies between
-the two thresholds keeps RST_N low. With VDDA, VDDL and VCORE ramping together, RST_N is
+and at 1.65 to 1.94 V on a 10 us fall. The power-on reset puts the sequencer in its
+asserted state with hysteresis on, so a rail that is up before VDDA but lies between the
+two thresholds keeps RST_N low. With VDDA, VDDL and VCORE ramping together, RST_N is
 first released at a rail of 1.188 (100 us ramp) to 1.200 (10 us ramp) V, above the rising
 threshold.
 
@@ -344,10 +344,10 @@ every decision high, and only the power-on reset would hold RST_N.
 Threshold, corners and mismatch
 -------------------------------
 
-The plots are drawn by ``make plots`` with the gnuplot scripts in doc/plots. The ramp,
-noise and power-up plots come from runs of commit ff662e0 at tt, the code-change plot from
-a run of commit ab0674e at tt, the corners plot from the CI run of commit ab0674e,
-and each names its run, corner and netlist beneath it. The ramp plot shows the fall bench's
+The plots are drawn by ``make plots`` with the gnuplot scripts in doc/plots. The ramp and
+noise plots come from runs of commit ff662e0 at tt, the power-up plot from a run of commit
+7e7b05d at tt, the code-change plot from a run of commit ab0674e at tt and the corners plot
+from the CI run of commit ab0674e, and each names its run, corner and netlist beneath it. The ramp plot shows the fall bench's
 two passes, 2 mV a clock to the first low decision and 0.5 mV a clock from 2.5 mV above it.
 
 .. image:: threshold_ramp.png
@@ -820,9 +820,9 @@ stays in the middle of the group. The nine pnpMPA form a 3 x 3 block with the un
 xq1 in the middle. The four capacitors are cap_cmim, with their top plates on pbias, gain,
 sense and por_l and their bottom plates on VSS for pbias and on the quiet supply for the
 others. The devices are grouped by function so that gain, cmp and pbias stay short, with
-pbias between a VDDA track and a VDDA shield line. In schematic runs at fast with
-capacitance added on cmp, each fF of it delayed the release on a 10 us ramp by about 8 mV
-and the reassertion on a 10 us fall by about 16 mV. xkeep sits in a VDDL well of its own,
+pbias between a VDDA track and a VDDA shield line. In a schematic run at fast with 30 fF
+added on cmp, the release on a 10 us ramp came about 8 mV later for each fF and the
+reassertion on a 10 us fall about 16 mV lower. xkeep sits in a VDDL well of its own,
 more than 1.8 um from the VDDA wells. The resistor bank sets the cell's length.
 
 .. list-table:: Power-on reset release in VDDA on ramps of 10 us, 100 us and 1 ms (V)
@@ -844,8 +844,8 @@ more than 1.8 um from the VDDA wells. The resistor bank sets the cell's length.
 
 The extracted cell releases later on the 10 us ramp, because its wiring slows the
 comparator and gain stage, whose bias is about 0.15 uA. At slow the 10 us ramp releases
-below the 100 us one on both netlists, since the ramp couples through the wells of the
-input pair, which sit on VDDA, into n2 more than into e1.
+below the 100 us one on both netlists, since the ramp couples into the comparator's inputs
+through the wells of the input pair, which sit on VDDA.
 
 Level shifter layouts
 ---------------------

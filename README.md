@@ -168,8 +168,8 @@ CI took 4230 s. Of that, signoff reports 3440 s for the spec rows of signoff/res
 and the layout rule measurement. The spec runs add up to 27,444 s on one thread each, so on
 8 cores the spec rows are set by that sum. The three power-up runs with the 100 us ramp took
 1540 to 1804 s each. A whole-circuit clock cost about 29 s at the three corners and an
-analog-chain clock about 7 s. The machine ran slower than for the CI run of ab0674e (2442
-s), since the fall bench, which holds no power-on reset, took 7.3 s a clock against 4.9 s
+analog-chain clock about 7 s. The machine ran slower than for the CI run of ab0674e
+(2442 s), since the fall bench, which holds no power-on reset, took 7.3 s a clock against 4.9 s
 there. The rest of the rise in the whole-circuit clock, from about 14 s to 29 s, comes from
 the drawn power-on reset. Its extraction holds 5,726 capacitors against 3,686 for the cell
 of ab0674e, nearly all of them on the joints of the resistor segments, to the tracks above
@@ -353,9 +353,9 @@ sg13g2_buf_1 input. In the function, hyst, step and supply benches the supplies 
 0.35 us, and VREF and IBIAS rise with VDDA and are held from VDDA = 1.2 V on, as a bandgap
 holds them. RST_N is then released at 10 us at every corner, and the rail's stimulus starts
 at 11 us in the hyst bench, at 12 us in the function and step benches and at 13 us in the
-supply bench, which leaves a clock of margin for a slower power-on reset. A 0.2 us ramp makes the
-guard clamp an accepted point at the fast corner. The powerup and powerlate benches ramp
-their supplies as the table gives.
+supply bench, which leaves a clock of margin for a slower power-on reset. A 0.2 us ramp
+makes the guard clamp an accepted point at the fast corner. The powerup and powerlate
+benches ramp their supplies as the table gives.
 
 Thresholds are read at the strobe of the first decision of the new sign, and a threshold
 counts only if the strobe before it gave the other decision within 0.5 mV of rail. The fall
@@ -400,16 +400,16 @@ the clkgen and pm benches.
 
 `make crossings` runs each block's shortest bench once at the corners where the
 specification's ranges cross, from benches/crossings.toml, which includes the project's
-configuration and adds the corners (ss at -40 C with VDDA 3.63 V and VDDL 1.08 V; ff at
-125 C with VDDA 2.97 V and VDDL 1.08 V; ss MOS with bcs passives; ff MOS with wcs passives),
-and writes runs/crossings.txt. Slow and cold at VDDA 2.97 V is the locked slow corner. CI
-does not run it. Its last record, of commit 592fe7d with every analog block extracted, met
-every row of those benches, and the power-on reset there releases at 2.546 to 2.805 V and
-reasserts on a 10 us fall at 1.62 to 1.91 V. The least margins there are preamp_settling at fast with wcs
-passives (9.12 against 9) and the clock current at the same crossing (7.53 uA against
-8 uA). A run at commit 2c7d09d missed preamp_settling at that crossing (8.90), which the
-14-unit tail mended, and a run with the first drawn por missed porsense at ff, 125 C with
-VDDA 2.97 V, which 1.3 bias currents on xref mended (see doc/failures.rst).
+configuration and adds the corners (ss at -40 C with VDDA 3.63 V and VDDL 1.08 V; ff at 125
+C with VDDA 2.97 V and VDDL 1.08 V; ss MOS with bcs passives; ff MOS with wcs passives), and
+writes runs/crossings.txt. Slow and cold at VDDA 2.97 V is the locked slow corner. CI does
+not run it. Its last record, of commit 592fe7d with every analog block extracted, met every
+row of those benches, and the power-on reset there releases at 2.546 to 2.805 V and
+reasserts on a 10 us fall at 1.62 to 1.91 V. The least margins there are preamp_settling at
+fast with wcs passives (9.12 against 9) and the clock current at the same crossing (7.53 uA
+against 8 uA). A run at commit 2c7d09d missed preamp_settling at that crossing (8.90), which
+the 14-unit tail mended, and a run with the first drawn por missed porsense at ff, 125 C
+with VDDA 2.97 V, which 1.3 bias currents on xref mended (see doc/failures.rst).
 
 Six planted faults, each a patch in tests/faults/ that `signoff run` applies to a copy,
 show that a slip is caught:
